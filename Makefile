@@ -9,9 +9,9 @@ CELLS     := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 PYTHON    ?= python3
 BUILD     := build/ctrl
 
-.PHONY: all ctrl test signoff clean
+.PHONY: all ctrl test signoff clean mismatch-temperature crossings
 
-all: ctrl
+all: ctrl layout
 
 # ------------------------------------------------------------------------------
 # Control logic
@@ -31,6 +31,25 @@ clean:
 	rm -rf build
 
 # ------------------------------------------------------------------------------
+# Core layout
+# ------------------------------------------------------------------------------
+# PYTHON_EXE must have the klayout module. The GDS is always rewritten, because
+# it also follows the kit's PCells.
+PYTHON_EXE ?= python3
+LAYOUT     := build/layout
+
+.PHONY: layout kit-rules layout-plot
+
+layout:
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/rmsdet_core.py $(LAYOUT)/rmsdet_core.gds
+
+kit-rules: layout
+	$(PYTHON_EXE) tools/kit_rules.py $(LAYOUT)/rmsdet_core.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_core.py $(LAYOUT)/rmsdet_core.gds doc/plots/rmsdet_core_layout.png
+
+# ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 VENV := build/venv
@@ -42,3 +61,31 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -q --no-cache-dir -e ".[test]"
 	touch $@
+
+# ------------------------------------------------------------------------------
+# Records outside CI
+# ------------------------------------------------------------------------------
+# Each target writes its record in doc/records even when a limit is missed, and
+# then fails.
+RECORDS           := build/records
+JOBS              ?= 8
+MISMATCH_CORNERS  ?= tt,slow,fast
+MISMATCH_SAMPLES  ?= 30
+MISMATCH_OUT      := $(RECORDS)/mismatch_temperature
+MISMATCH_RUN      := signoff sim signoff/rmsdet.toml mismatch_temp --corner $(MISMATCH_CORNERS) \
+                     --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out $(MISMATCH_OUT)
+
+mismatch-temperature: ctrl
+	mkdir -p $(RECORDS)
+	{ git rev-parse HEAD; git status --porcelain; } > $(MISMATCH_OUT).git
+	status=0; $(MISMATCH_RUN) || status=$$?; \
+	$(PYTHON) tools/record_mismatch_temperature.py --run $(MISMATCH_OUT) --stamp $(MISMATCH_OUT).git \
+	  --corners $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) \
+	  --make "make mismatch-temperature MISMATCH_CORNERS=$(MISMATCH_CORNERS) MISMATCH_SAMPLES=$(MISMATCH_SAMPLES) JOBS=$(JOBS)" \
+	  --command "$(MISMATCH_RUN)" --output doc/records/mismatch_temperature.rst || status=1; \
+	exit $$status
+
+CROSSINGS_JOBS    ?= 3
+
+crossings:
+	$(PYTHON) tools/crossings.py -j $(CROSSINGS_JOBS) --made-by "make crossings CROSSINGS_JOBS=$(CROSSINGS_JOBS)"

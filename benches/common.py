@@ -14,9 +14,11 @@ TRIM_TEMP = 27.0
 NOMINAL_GAIN = 8
 NOMINAL_OFFSET = 256
 
+# Tone runs are read after seven of the slowest averaging time constants
+# (0.6 us at the slow corner), whatever their frequency.
 TONE_FREQUENCY = 10e6
-TONE_STOP = 4e-6
-TONE_START = 3e-6
+TONE_START = 4.2e-6
+TONE_STOP = 4.7e-6
 TONE_STEP = 1e-9
 
 SQUARER = {"squarer": "v(xdut.vs_sig) - v(xdut.vs_rep)"}    # probe of the squarer output

@@ -118,6 +118,12 @@ def offset_ratio(zero_reading, small_reading):
     return abs(zero_reading) / signal
 
 
+def worst_signed(values):
+    """The value of largest magnitude, with its sign; the first one wins a tie."""
+    values = _checked(values, "values")
+    return max(values, key=abs)
+
+
 def phase_margin(frequency, real, imag):
     """Unity-gain frequency and phase margin of a loop gain T (1/(1+T) closed).
 

@@ -1,37 +1,57 @@
 # =============================================================================
-# settle.py -- wake from power-down with the tone applied
+# settle.py -- wake from power-down with a tone applied
 # =============================================================================
-"""Wake settling at nominal codes, and of parts with a deliberate squarer offset.
+"""Wake settling at 40, 100 and 200 mV peak, nominal and offset parts.
 
 A trimmed part relies on the offset DAC, so its wake also waits for the DAC
-current. The offset parts widen or narrow one of the two replica devices by
-7.5 %, which moves the replica source node by about 3 mV, and are trimmed at
-27 C before the wake.
+current. The offset parts widen or narrow one replica finger by 0.75 um, 7.5 %
+of one replica device, which moves the replica source node by about 3 mV, and
+are trimmed at 27 C before the wake. The finger is found in the schematic and
+in the extracted core alike. One run covers every amplitude, so the trims and
+the zero-input readings are shared.
 """
 
-from benches import measure
-from benches.common import (NOMINAL_GAIN, NOMINAL_OFFSET, SQUARER, TONE_FREQUENCY, TONE_STEP, TRIM_TEMP,
-                            figure, main, row_temp, trimmed)
+import re
 
-AMPLITUDE = 0.1
+from benches import measure
+from benches.common import (NOMINAL_GAIN, NOMINAL_OFFSET, SQUARER, TONE_FREQUENCY, TRIM_TEMP, figure, main,
+                            row_temp, trimmed)
+
+AMPLITUDES = {"40mv": 0.04, "100mv": 0.1, "200mv": 0.2}
 WAKE = 1e-6                # en rises here, after a real power-down
-STOP = 10e-6
-FINAL = (8e-6, STOP)
+STOP = 7e-6
+FINAL = (5e-6, STOP)       # eight averaging time constants after en at the slow corner
+STEP = 2e-9                # 50 points a period; the reading is judged against its own final value
 TOLERANCE_DB = 0.5
 
-REPLICA = "XMR1 drain vcm vs_rep vss sg13_lv_nmos w=10u l=2u ng=2"
+# First device with its gate on vcm and its channel from drain to vs_rep
+REPLICA_FINGER = re.compile(r"^X\S+\s+(?:drain\s+vcm\s+vs_rep|vs_rep\s+vcm\s+drain)\s+vss\s+sg13_lv_nmos\b.*$",
+                            re.M)
+WIDTH = re.compile(r"\bw=([0-9.]+)u\b")
 OFFSET_PARTS = {
-    "offset_neg": REPLICA.replace("w=10u", "w=10.75u"),    # vs_rep about 3 mV higher
-    "offset_pos": REPLICA.replace("w=10u", "w=9.25u"),     # vs_rep about 3 mV lower
+    "offset_neg": +0.75,     # vs_rep about 3 mV higher
+    "offset_pos": -0.75,     # vs_rep about 3 mV lower
 }
 
 
-def wake(detector, gain, offset, temp, name):
+def offset_part(detector, name, change_um):
+    """A copy whose first replica finger is wider or narrower by change_um."""
+    finger = REPLICA_FINGER.search(detector.netlist)
+    if finger is None:
+        raise RuntimeError("the netlist holds no replica finger from drain to vs_rep with its gate on vcm")
+    line = finger.group(0)
+    width = WIDTH.search(line)
+    if width is None:
+        raise RuntimeError(f"the replica finger {line!r} gives no width in um")
+    changed = WIDTH.sub(f"w={float(width.group(1)) + change_um:g}u", line, count=1)
+    return detector.variant(name, line, changed)
+
+
+def wake(detector, gain, offset, temp, zero, amplitude, name):
     """Time from en to a reading within 0.5 dB of its final value."""
-    zero = detector.reading_dc(0.0, gain, offset, temp=temp)
     enable = f"PWL(0 0 {WAKE:g} 0 {WAKE + 1e-9:g} {{vdd}})"
-    time, (vout, vzero) = detector.tone([(AMPLITUDE, TONE_FREQUENCY)], gain, offset, temp, STOP, TONE_STEP,
-                                        name="wake", enable=enable)
+    time, (vout, vzero) = detector.tone([(amplitude, TONE_FREQUENCY)], gain, offset, temp, STOP, STEP,
+                                        name=f"wake_{name}", enable=enable)
     reading = [a - b - zero for a, b in zip(vout, vzero)]
     final = measure.mean(time, reading, *FINAL)
     figure(f"{name}_final_mv", final * 1e3)
@@ -40,16 +60,25 @@ def wake(detector, gain, offset, temp, name):
     return settle
 
 
+def wakes(detector, gain, offset, temp, part, times):
+    zero = detector.reading_dc(0.0, gain, offset, temp=temp)
+    for level, amplitude in AMPLITUDES.items():
+        times[level].append(wake(detector, gain, offset, temp, zero, amplitude, f"{part}_{level}"))
+
+
 def bench(detector):
     temp = row_temp()
-    times = [wake(detector, NOMINAL_GAIN, NOMINAL_OFFSET, temp, "nominal")]
-    for name, line in OFFSET_PARTS.items():
-        part = detector.variant(name, REPLICA, line)
+    times = {level: [] for level in AMPLITUDES}
+    wakes(detector, NOMINAL_GAIN, NOMINAL_OFFSET, temp, "nominal", times)
+    for name, change in OFFSET_PARTS.items():
+        part = offset_part(detector, name, change)
         squarer = part.dc(0.0, NOMINAL_GAIN, NOMINAL_OFFSET, TRIM_TEMP, SQUARER)["squarer"]
         figure(f"{name}_squarer_mv", squarer * 1e3)
         codes = trimmed(part, prefix=f"{name}_")
-        times.append(wake(part, codes.gain_code, codes.offset_code, temp, name))
-    figure("time_us", max(times) * 1e6)
+        wakes(part, codes.gain_code, codes.offset_code, temp, name, times)
+    figure("time_us", max(times["100mv"]) * 1e6)
+    figure("time_40mv_us", max(times["40mv"]) * 1e6)
+    figure("time_200mv_us", max(times["200mv"]) * 1e6)
 
 
 if __name__ == "__main__":

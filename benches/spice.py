@@ -9,6 +9,7 @@ the top level of ip/rmsdet.spice.
 """
 
 import copy
+import math
 import os
 import re
 import subprocess
@@ -21,6 +22,10 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 FIXTURE = ROOT / "benches" / "fixture.spice"
 GAIN_BITS = 4
 OFFSET_BITS = 9
+
+
+OPERATING_POINT_FAILED = re.compile(r"source stepping failed|op failed|operating point could not be simulated", re.I)
+RETRY_OPTIONS = ".options gmin=1e-11"
 
 
 class SimulationError(RuntimeError):
@@ -120,20 +125,33 @@ class Detector:
         (folder / ".spiceinit").write_text(
             "set ngbehavior=hsa\nset num_threads=1\n"
             + "".join(f"osdi '{PDK / 'libs.tech/ngspice/osdi' / osdi}'\n" for osdi in OSDI))
-        (folder / "run.sp").write_text(deck)
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                                capture_output=True, text=True, timeout=3600)
-        log = result.stdout + result.stderr
-        (folder / "run.log").write_text(log)
-        if result.returncode != 0 or re.search(r"^Error|no simulations run|simulation\(s\) aborted|Timestep too small",
-                                               log, re.M | re.I):
+        log = self._ngspice(folder, deck)
+        if OPERATING_POINT_FAILED.search(log):
+            # The power-down state leaves nodes held only by leakage, and the
+            # operating point can miss them at one gmin but not at another.
+            # The first attempt's log stays beside the retry's.
+            (folder / "run_first.log").write_text(log)
+            deck = deck.replace("\n.control\n", f"\n{RETRY_OPTIONS}\n.control\n", 1)
+            log = self._ngspice(folder, deck)
+        if re.search(r"^Error|^ngspice exited|no simulations run|simulation\(s\) aborted|Timestep too small", log, re.M | re.I):
             raise SimulationError(f"ngspice failed in {folder}: see run.log")
-        if re.search(r"gmin stepping failed.*\n.*source stepping failed|transient operating point", log, re.I):
+        if OPERATING_POINT_FAILED.search(log) or re.search(r"transient operating point", log, re.I):
             raise SimulationError(f"operating point did not converge in {folder}")
         values = {}
         for match in re.finditer(r"^RESULT (\S+) = (\S+)", log, re.M):
             values[match.group(1)] = float(match.group(2))
         return folder, values
+
+    @staticmethod
+    def _ngspice(folder, deck):
+        (folder / "run.sp").write_text(deck)
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
+                                capture_output=True, text=True, timeout=3600)
+        log = result.stdout + result.stderr
+        if result.returncode != 0:
+            log += f"\nngspice exited with {result.returncode}\n"
+        (folder / "run.log").write_text(log)
+        return log
 
     def dc(self, volts, gain, offset, temp=27.0, probes=None):
         """Operating point for a DC differential input: vout - vzero and probes."""
@@ -156,12 +174,15 @@ class Detector:
              enable="DC {vdd}", save=("vout", "vzero")):
         """Transient with one or two tones (amplitude, frequency) on the input.
 
-        Each tone starts at a phase of 45 degrees, so the operating point of a
-        single tone sees its rms value as DC and the averaging capacitors start
-        pre-charged.
+        The tones start at a common phase where their sum equals the rms value
+        of the whole input, so the operating point sees the true mean square as
+        DC and the averaging capacitors start pre-charged.
         """
+        phase = start_phase([amplitude for amplitude, _ in tones])
+
         def side(sign):
-            return [f"SIN({self.vcm if index == 0 else 0:.6g} {sign * amplitude / 2:.6g} {frequency:.6g} 0 0 45)"
+            return [f"SIN({self.vcm if index == 0 else 0:.6g} {sign * amplitude / 2:.6g} {frequency:.6g} "
+                    f"0 0 {phase:.6g})"
                     for index, (amplitude, frequency) in enumerate(tones)]
 
         plus, minus = side(1), side(-1)
@@ -180,6 +201,17 @@ class Detector:
         ])
         folder, _ = self.run(name, self.deck(temp, body, control))
         return read_wrdata(folder / "wave.txt", len(save))
+
+
+def start_phase(amplitudes):
+    """Common start phase in degrees at which the tones sum to their rms value.
+
+    45 degrees for one tone and 30 degrees for two equal tones.
+    """
+    if not amplitudes or any(amplitude <= 0 for amplitude in amplitudes):
+        raise ValueError(f"tone amplitudes must be positive: {amplitudes!r}")
+    rms = math.sqrt(sum(amplitude ** 2 for amplitude in amplitudes) / 2)
+    return math.degrees(math.asin(rms / sum(amplitudes)))
 
 
 def read_wrdata(path, columns):

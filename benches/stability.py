@@ -16,9 +16,9 @@ from benches import measure
 from benches.common import NOMINAL_GAIN, NOMINAL_OFFSET, figure, main, row_temp
 from benches.spice import read_wrdata
 
-AMP_LINE = "Xamp    vdd vss en_on en_off iamp amp_p amp_n vout rmsdet_opamp"
+AMP_LINE = "Xamp    vdd vss en_on en_off iamp amp_p amp_n vout hold rmsdet_opamp"
 BROKEN = "\n".join([
-    "Xamp    vdd vss en_on en_off iamp amp_p amp_n loop_a rmsdet_opamp",
+    "Xamp    vdd vss en_on en_off iamp amp_p amp_n loop_a hold rmsdet_opamp",
     "Vprobe  loop_a vout DC 0 AC {probe_v}",
     "Iprobe  0 vout DC 0 AC {probe_i}",
 ])

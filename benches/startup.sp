@@ -1,4 +1,4 @@
-* rmsdet reference start-up from en and from a supply ramp
+* rmsdet start-up of the reference, op-amp bias and DAC from en and from a supply ramp
 .include ../ip/rmsdet.spice
 
 * ------------------------------------------------------------------------------
@@ -39,43 +39,68 @@ Xrtest     rtest   0       0      rppd w=0.5u l=58.80u
 .options method=gear reltol=1e-4 rshunt=1e12 itl1=500
 
 .control
-save @n.xdut_a.xbias.xmo1.nsg13_lv_pmos[ids] @n.xdut_a.xbias.xms6.nsg13_lv_nmos[ids]
-save @n.xdut_b.xbias.xmo1.nsg13_lv_pmos[ids] @n.xdut_b.xbias.xms6.nsg13_lv_nmos[ids]
+save @n.xdut_a.xbias.xmo1.nsg13_lv_pmos[ids] @n.xdut_a.xamp.xmpt.nsg13_lv_pmos[ids] @n.xdut_a.xdac.xb8.nsg13_lv_pmos[ids]
+save @n.xdut_b.xbias.xmo1.nsg13_lv_pmos[ids] @n.xdut_b.xamp.xmpt.nsg13_lv_pmos[ids] @n.xdut_b.xdac.xb8.nsg13_lv_pmos[ids]
+save @n.xdut_a.xbias.xms6.nsg13_lv_nmos[ids]
 save i(vr)
 tran 2n 6u 0 2n
 
-* Reference (core mirror output) and DAC current, each case
+* Reference (core mirror output), op-amp tail and DAC MSB current, each case
 let iref_a = abs(@n.xdut_a.xbias.xmo1.nsg13_lv_pmos[ids])
-let idac_a = abs(@n.xdut_a.xbias.xms6.nsg13_lv_nmos[ids])
+let iamp_a = abs(@n.xdut_a.xamp.xmpt.nsg13_lv_pmos[ids])
+let ibit_a = abs(@n.xdut_a.xdac.xb8.nsg13_lv_pmos[ids])
 let iref_b = abs(@n.xdut_b.xbias.xmo1.nsg13_lv_pmos[ids])
-let idac_b = abs(@n.xdut_b.xbias.xms6.nsg13_lv_nmos[ids])
+let iamp_b = abs(@n.xdut_b.xamp.xmpt.nsg13_lv_pmos[ids])
+let ibit_b = abs(@n.xdut_b.xdac.xb8.nsg13_lv_pmos[ids])
+let idac_a = abs(@n.xdut_a.xbias.xms6.nsg13_lv_nmos[ids])
 meas tran iref_a_end avg iref_a from=5u to=6u
-meas tran idac_a_end avg idac_a from=5u to=6u
+meas tran iamp_a_end avg iamp_a from=5u to=6u
+meas tran ibit_a_end avg ibit_a from=5u to=6u
 meas tran iref_b_end avg iref_b from=5u to=6u
-meas tran idac_b_end avg idac_b from=5u to=6u
+meas tran iamp_b_end avg iamp_b from=5u to=6u
+meas tran ibit_b_end avg ibit_b from=5u to=6u
+meas tran idac_a_end avg idac_a from=5u to=6u
 
 * Last time each current is 2 % away from its final value
 let err_ref_a = abs(iref_a / iref_a_end - 1)
-let err_dac_a = abs(idac_a / idac_a_end - 1)
+let err_amp_a = abs(iamp_a / iamp_a_end - 1)
+let err_bit_a = abs(ibit_a / ibit_a_end - 1)
 let err_ref_b = abs(iref_b / iref_b_end - 1)
-let err_dac_b = abs(idac_b / idac_b_end - 1)
+let err_amp_b = abs(iamp_b / iamp_b_end - 1)
+let err_bit_b = abs(ibit_b / ibit_b_end - 1)
 meas tran t_ref_a when err_ref_a=0.02 cross=last
-meas tran t_dac_a when err_dac_a=0.02 cross=last
+meas tran t_amp_a when err_amp_a=0.02 cross=last
+meas tran t_bit_a when err_bit_a=0.02 cross=last
 meas tran t_ref_b when err_ref_b=0.02 cross=last
-meas tran t_dac_b when err_dac_b=0.02 cross=last
+meas tran t_amp_b when err_amp_b=0.02 cross=last
+meas tran t_bit_b when err_bit_b=0.02 cross=last
 
 * max(a, b) written out, since max() of ngspice takes one vector
-let en_us   = ((t_ref_a + t_dac_a + abs(t_ref_a - t_dac_a)) / 2 - 1u) * 1e6
-let ramp_us = ((t_ref_b + t_dac_b + abs(t_ref_b - t_dac_b)) / 2 - 1.1u) * 1e6
+let ab_a  = (t_ref_a + t_amp_a + abs(t_ref_a - t_amp_a)) / 2
+let abc_a = (ab_a + t_bit_a + abs(ab_a - t_bit_a)) / 2
+let ab_b  = (t_ref_b + t_amp_b + abs(t_ref_b - t_amp_b)) / 2
+let abc_b = (ab_b + t_bit_b + abs(ab_b - t_bit_b)) / 2
+let en_us   = (abc_a - 1u) * 1e6
+let ramp_us = (abc_b - 1.1u) * 1e6
 let time_us = (en_us + ramp_us + abs(en_us - ramp_us)) / 2
+let ref_us  = (t_ref_a - 1u) * 1e6
+let amp_us  = (t_amp_a - 1u) * 1e6
+let bit_us  = (t_bit_a - 1u) * 1e6
 let iref_ua = iref_a_end * 1e6
+let iamp_ua = iamp_a_end * 1e6
+let ibit_ua = ibit_a_end * 1e6
 let idac_ua = idac_a_end * 1e6
 let rppd_kohm = -1 / i(vr)[0] / 1e3
 let idac_rppd_mv = idac_a_end / (-i(vr)[0]) * 1e3
+echo "ref_us = $&ref_us"
+echo "amp_us = $&amp_us"
+echo "bit_us = $&bit_us"
 echo "en_us = $&en_us"
 echo "ramp_us = $&ramp_us"
 echo "time_us = $&time_us"
 echo "iref_ua = $&iref_ua"
+echo "iamp_ua = $&iamp_ua"
+echo "ibit_ua = $&ibit_ua"
 echo "idac_ua = $&idac_ua"
 echo "rppd_kohm = $&rppd_kohm"
 echo "idac_rppd_mv = $&idac_rppd_mv"

@@ -5,13 +5,13 @@
 import math
 
 from benches import measure
-from benches.common import NOMINAL_GAIN, NOMINAL_OFFSET, figure, main, row_temp, tone_reading
+from benches.common import NOMINAL_GAIN, NOMINAL_OFFSET, TONE_START, figure, main, row_temp, tone_reading
 
 # 10 and 12 MHz at 100 mV peak each: 100 mV rms, 200 mV peak, a 2 MHz beat
 TWO_TONES = [(0.1, 10e6), (0.1, 12e6)]
 ONE_TONE = [(0.1 * math.sqrt(2), 10e6)]
-STOP = 5e-6
-START = 3e-6               # 2 us, four beat periods
+START = TONE_START
+STOP = START + 2e-6        # four beat periods
 STEP = 1e-9
 
 

@@ -6,9 +6,10 @@ rmsdet design review
 ==========
 
 The plan was reviewed before design work by working concrete cases through it.
-A second review of the plan and the specification added cases R1 to R4. The
-table below gives each finding with its failing case, its severity, the fix
-taken in the first circuit and the test or run that covers it.
+A second review of the plan and the specification added cases R1 to R4, and a
+review of the first circuit added W1 to W4. The table below gives each finding
+with its failing case, its severity, the fix taken and the test or run that
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -108,3 +109,39 @@ taken in the first circuit and the test or run that covers it.
        of the reference and DAC currents.
      - startup deck; the settle bench also wakes two parts with a deliberate
        squarer offset of either sign at their trimmed codes.
+   * - W1
+     - ss, wcs passives, 1.08 V, 85 C, 40 mV peak, trimmed codes: the reading
+       is within 0.5 dB of final 5.9 us after en. vout sits at vss while the
+       op-amp bias comes up, C2n charges to about 0.27 V, and vout returns
+       with a 1.0 to 1.1 us time constant.
+     - serious
+     - While the op-amp wakes, C2n charges between tn0 and vzero and the
+       op-amp runs as a follower through tn0, then the plate moves to vout.
+       The hold comes from the op-amp's own bias. C2p returns to vss, C2 is
+       1.5 pF, the Miller capacitor 1.8 pF, and the DAC diode carries 30 uA
+       (doc/failures/wake-railed-output.md).
+     - project rows wake_40mv and wake_200mv, three parts each, every corner
+       at -40 and 85 C; the locked row wake_settling.
+   * - W2
+     - The startup deck watched the 7.5 uA DAC feed, settled 0.2 us after en,
+       while the DAC gate and the op-amp bias took 0.5 to 1.5 us.
+     - moderate
+     - The startup figure is the latest of the reference, the op-amp tail and
+       the DAC's MSB current, each within 2 % of final.
+     - startup deck, from en and from a supply ramp, every corner.
+   * - W3
+     - tt, a 3-sigma shift on one folded-cascode sink: the trimmed zero
+       reading moves by up to 3 mV over temperature, against about 2 mV.
+     - moderate
+     - See doc/failures/opamp-offset-drift.md.
+     - make mismatch-temperature (30 samples, three corners, -40 and 85 C);
+       the project rows mismatch_temp_error and mismatch_temp_offset.
+   * - W4
+     - Two tones started at 45 degrees each, so the operating point saw twice
+       the true mean square, and the 100 MHz run was read 2.0 us after a
+       start at the 10 MHz state.
+     - moderate
+     - Every tone run starts at the common phase where the tones sum to their
+       rms value (30 degrees for two equal tones), and every tone run is read
+       from 4.2 us, seven of the slowest averaging time constants.
+     - twotone and hf benches; start-phase tests in tests/test_tones.py.

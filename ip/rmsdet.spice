@@ -36,8 +36,8 @@ Xcore   vdd vss en_off inp inn vcm icore vs_sig vs_rep rmsdet_core
 Xlpf    vdd vss en_off vs_sig vs_rep
 +       tap[15] tap[14] tap[13] tap[12] tap[11] tap[10] tap[9] tap[8]
 +       tap[7] tap[6] tap[5] tap[4] tap[3] tap[2] tap[1] tap[0]
-+       amp_p amp_n vout vzero inj_p inj_n rmsdet_lpf
-Xamp    vdd vss en_on en_off iamp amp_p amp_n vout rmsdet_opamp
++       amp_p amp_n vout vzero inj_p inj_n hold rmsdet_lpf
+Xamp    vdd vss en_on en_off iamp amp_p amp_n vout hold rmsdet_opamp
 Xdac    vdd vss en_on idac
 +       dac_p_n[8] dac_p_n[7] dac_p_n[6] dac_p_n[5] dac_p_n[4] dac_p_n[3] dac_p_n[2] dac_p_n[1] dac_p_n[0]
 +       dac_n_n[8] dac_n_n[7] dac_n_n[6] dac_n_n[5] dac_n_n[4] dac_n_n[3] dac_n_n[2] dac_n_n[1] dac_n_n[0]

@@ -7,12 +7,12 @@
 * ------------------------------------------------------------------------------
 * DAC current mix
 * ------------------------------------------------------------------------------
-* idac, 7.5 uA, sums a reference share (0.5u/2u fingers, 10 in xmn1) and a PTAT
+* idac, 30 uA, sums a reference share (0.5u/2u fingers, 10 in xmn1) and a PTAT
 * share (1u/2u fingers, 4 in xmn3). The ratio of the two sets the slope of idac times
 * an rppd over temperature, and the sum sets the idac level.
 
-.param dac_ref_fingers  = 25
-.param dac_ptat_fingers = 15
+.param dac_ref_fingers  = 100
+.param dac_ptat_fingers = 60
 
 * ------------------------------------------------------------------------------
 * Reference
@@ -98,7 +98,7 @@ xms5  iamp        en          amp_switch  vss         sg13_lv_nmos w=6u    l=0.1
 
 xmo3  dac_mirror  nbias       vss         vss         sg13_lv_nmos w={0.5u*dac_ref_fingers}   l=2u  ng={dac_ref_fingers}
 xmo4  dac_mirror  ptat_nbias  vss         vss         sg13_lv_nmos w={1u*dac_ptat_fingers}    l=2u  ng={dac_ptat_fingers}
-xmo5  dac_cascode ref_loop    dac_mirror  vss         sg13_lv_nmos w=20u   l=1u     ng=5    $ 5x the density of xmn2, source near nbias
-xms6  idac        en          dac_cascode vss         sg13_lv_nmos w=10u   l=0.13u  ng=2
+xmo5  dac_cascode ref_loop    dac_mirror  vss         sg13_lv_nmos w=80u   l=1u     ng=20   $ 5x the density of xmn2, source near nbias
+xms6  idac        en          dac_cascode vss         sg13_lv_nmos w=40u   l=0.13u  ng=8
 
 .ends rmsdet_bias

@@ -16,9 +16,10 @@
 * ------------------------------------------------------------------------------
 * Reference diode
 * ------------------------------------------------------------------------------
-* 256 units for the 7.5 uA from the bias block, so the gate settles in well
-* under a microsecond against the gate load of all 511 units.
-XDD     idac    idac    vdd     vdd  sg13_lv_pmos w=76.8u l=16u  ng=256
+* 1024 units for the 30 uA from the bias block. The diode's gm sets how fast
+* the gate, 1535 units in all, settles after en, and a trimmed part's offset
+* correction arrives only as fast as that.
+XDD     idac    idac    vdd     vdd  sg13_lv_pmos w=307.2u l=16u ng=1024
 XDOFF   idac    en_on   vdd     vdd  sg13_lv_pmos w=1u    l=0.13u ng=1   ; holds the sources off in power-down
 
 * ------------------------------------------------------------------------------

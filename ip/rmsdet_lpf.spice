@@ -5,7 +5,7 @@
 .subckt rmsdet_lpf vdd vss en_off vs_sig vs_rep
 + tap[15] tap[14] tap[13] tap[12] tap[11] tap[10] tap[9] tap[8]
 + tap[7] tap[6] tap[5] tap[4] tap[3] tap[2] tap[1] tap[0]
-+ amp_p amp_n vout vzero inj_p inj_n
++ amp_p amp_n vout vzero inj_p inj_n hold
 
 * Each leg runs from its source node through R1 (ripple section, fixed part
 * and the tap section) and R2 to its far end: vout for the inverting leg, the
@@ -38,7 +38,7 @@ XSp2    tp2      tp1      vss               rppd         w=2u     l=2.83u
 XSp1    tp1      tp0      vss               rppd         w=2u     l=2.92u
 XR2Ap   tp0      inj_p    vss               rppd         w=0.5u   l=530u              ; 269 kOhm
 XR2Bp   inj_p    zleg     vss               rppd         w=0.5u   l=14.49u            ; 7.5 kOhm, plus the 22.5 kOhm divider is 30 kOhm
-XC2p    tp0      zleg                       cap_cmim     w=36.5u  l=36.5u             ; 2 pF, tau = 0.6 us with R2
+XC2p    tp0      vss                        cap_cmim     w=31.6u  l=31.6u             ; 1.5 pF, tau = 0.45 us with R2 and the divider
 
 * ------------------------------------------------------------------------------
 * Inverting leg
@@ -63,7 +63,7 @@ XSn2    tn2      tn1      vss               rppd         w=2u     l=2.83u
 XSn1    tn1      tn0      vss               rppd         w=2u     l=2.92u
 XR2An   tn0      inj_n    vss               rppd         w=0.5u   l=530u              ; 269 kOhm
 XR2Bn   inj_n    vout     vss               rppd         w=0.5u   l=58.80u            ; 30 kOhm, DAC current to vout
-XC2n    tn0      vout                       cap_cmim     w=36.5u  l=36.5u             ; 2 pF, tau = 0.6 us with R2
+XC2n    tn0      c2n                        cap_cmim     w=31.6u  l=31.6u             ; 1.5 pF, tau = 0.45 us with R2
 
 * ------------------------------------------------------------------------------
 * Gain taps
@@ -104,12 +104,26 @@ XTN1    tn1      tap[1]   amp_n    vss      sg13_lv_nmos w=2u     l=0.13u
 XTN0    tn0      tap[0]   amp_n    vss      sg13_lv_nmos w=2u     l=0.13u
 
 * ------------------------------------------------------------------------------
-* Power-down discharge
+* Power-down and wake
 * ------------------------------------------------------------------------------
-* Clears both averaging capacitors, whose far ends are pulled low by the
-* op-amp and the dividers, so a wake starts from the zero-power state.
+* C2p returns to vss, not to zleg, so that both legs average over the same
+* R2 C2 span, divider included, and the DAC's common current cancels while
+* it ramps up after en.
+*
+* While the op-amp wakes (hold high), C2n stands between tn0 and vzero and
+* charges to its zero-reading state, and XHF closes the loop through tn0 so
+* that the op-amp comes up as a follower instead of railing low. The plate
+* then moves to vout, break before make, and the reading rises from zero.
 XDCp    tp0      en_off   vss      vss      sg13_lv_nmos w=1u     l=0.13u
 XDCn    tn0      en_off   vss      vss      sg13_lv_nmos w=1u     l=0.13u
+XHF     tn0      hold     vout     vss      sg13_lv_nmos w=1u     l=0.5u              ; long for low leakage into tn0
+XHZ     c2n      hold     vzero    vss      sg13_lv_nmos w=1u     l=0.13u
+XRN     c2n      run      vout     vss      sg13_lv_nmos w=2u     l=0.13u
+XRP     c2n      run_n    vout     vdd      sg13_lv_pmos w=4u     l=0.13u             ; passes vout up to 0.9 V
+XIRP    run      hold     vdd      vdd      sg13_lv_pmos w=0.5u   l=2u                ; slow, so run lags hold
+XIRN    run      hold     vss      vss      sg13_lv_nmos w=0.5u   l=2u
+XIBP    run_n    run      vdd      vdd      sg13_lv_pmos w=1u     l=0.13u
+XIBN    run_n    run      vss      vss      sg13_lv_nmos w=0.5u   l=0.13u
 
 * ------------------------------------------------------------------------------
 * Dividers

@@ -6,7 +6,7 @@
 * 4 V. The PMOS output stage matches the top mirror, so the first-stage output
 * sits at the mirror's own diode voltage and the systematic offset stays small.
 
-.subckt rmsdet_opamp vdd vss en enb ibias inp inn out
+.subckt rmsdet_opamp vdd vss en enb ibias inp inn out hold
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -40,7 +40,7 @@ XMP3B  first  pgate  vdd    vdd   sg13_lv_pmos w=8u   l=1u  ng=2  ; mirror outpu
 XMP7   out    first  vdd    vdd   sg13_lv_pmos w=48u  l=1u  ng=12 ; 6 x XMP3A density, gm for the output pole
 XMN8   out    vsink  vss    vss   sg13_lv_nmos w=10u  l=3u  ng=5  ; 25 uA, 5 sink units
 XRZ    first  cz     vss          rppd         w=1u   l=20u       ; 5.2k, zero into the left half-plane
-XCC    cz     out                 cap_cmim     w=43.2u l=43.2u    ; 2.8 pF, 10 MHz or more at slow
+XCC    cz     out                 cap_cmim     w=34.6u l=34.6u    ; 1.8 pF, 60 deg at every corner, fast wake
 
 * ------------------------------------------------------------------------------
 * Power-down
@@ -52,5 +52,21 @@ XMSG   pgate  en     vdd    vdd   sg13_lv_pmos w=1u   l=0.13u     ; top mirror o
 XMSF   first  en     vdd    vdd   sg13_lv_pmos w=1u   l=0.13u     ; output PMOS off
 XMSN   vsink  enb    vss    vss   sg13_lv_nmos w=1u   l=0.13u     ; sinks off
 XMSO   out    enb    vss    vss   sg13_lv_nmos w=2u   l=0.13u     ; output to vss
+
+* ------------------------------------------------------------------------------
+* Wake hold
+* ------------------------------------------------------------------------------
+* hold stays high until a copy of the tail bias has charged XCR, about 0.3 us
+* after the bias itself, by which time the output stage has left the rail.
+
+XMPR   ready  ibias  vdd    vdd   sg13_lv_pmos w=1u   l=1u        ; 1.25 uA
+XCR    ready  vss                 cap_cmim     w=24u  l=24u       ; 0.86 pF
+XMRR   ready  enb    vss    vss   sg13_lv_nmos w=1u   l=0.13u     ; cleared in power-down
+XMH1P  hold1  ready  vdd    vdd   sg13_lv_pmos w=1u   l=0.5u
+XMH1N  hold1  ready  vss    vss   sg13_lv_nmos w=1u   l=0.5u
+XMH2P  hold2  hold1  vdd    vdd   sg13_lv_pmos w=1u   l=0.13u
+XMH2N  hold2  hold1  vss    vss   sg13_lv_nmos w=0.5u l=0.13u
+XMH3P  hold   hold2  vdd    vdd   sg13_lv_pmos w=1u   l=0.13u
+XMH3N  hold   hold2  vss    vss   sg13_lv_nmos w=0.5u l=0.13u
 
 .ends rmsdet_opamp

@@ -138,6 +138,31 @@ def test_offset_ratio_without_signal_fails():
 
 
 # ------------------------------------------------------------------------------
+# Signed worst of several errors
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("values, expected", [
+    ([0.4, -1.3], -1.3),
+    ([-1.3, 0.4], -1.3),
+    ([1.3, -0.4], 1.3),
+    ([-0.4, 1.3], 1.3),
+    ([-0.2, -0.9, 0.5], -0.9),
+])
+def test_worst_signed_keeps_sign_in_either_order(values, expected):
+    assert measure.worst_signed(values) == expected
+
+
+def test_worst_signed_of_one_value():
+    assert measure.worst_signed([-0.7]) == -0.7
+
+
+@pytest.mark.parametrize("values", [None, [], [0.3, None], [0.3, "1.2"], [float("nan"), 0.3], [True, 0.3]])
+def test_worst_signed_of_garbled_values_fails(values):
+    with pytest.raises(MeasureError):
+        measure.worst_signed(values)
+
+
+# ------------------------------------------------------------------------------
 # Loop gain
 # ------------------------------------------------------------------------------
 

@@ -37,7 +37,7 @@ RSN    rep    repr   {rsource}
 XR1N   repr   fb     0      rppd         w=1u     l=46.45u      ; 12k
 XR2N   fb     out    0      rppd         w=1u     l=1167u       ; 300k
 XC2    fb     out           cap_cmim     w=36.45u l=36.45u      ; 2 pF
-XAMP   vdd    0      en     enb   ibias  inp      amp  out  rmsdet_opamp
+XAMP   vdd    0      en     enb   ibias  inp      amp  out  hold rmsdet_opamp
 RL     out    0      100k
 CL     out    0      2p
 .ends network
@@ -88,7 +88,7 @@ VDRV   o_drv  0      dc 0   ac 1
 * ------------------------------------------------------------------------------
 
 VDIF   d_inp  0      dc {vsource} ac 1
-XD     vdd    0      en     enb   ib4    d_inp    d_inn  d_out rmsdet_opamp
+XD     vdd    0      en     enb   ib4    d_inp    d_inn  d_out d_hold rmsdet_opamp
 LD     d_out  d_inn  1G
 CD     d_inn  d_ref  1
 VDREF  d_ref  0      0
@@ -96,7 +96,7 @@ RLD    d_out  0      100k
 CLD    d_out  0      2p
 
 VCOM   c_inp  0      dc {vsource} ac 1
-XC     vdd    0      en     enb   ib5    c_inp    c_inn  c_out rmsdet_opamp
+XC     vdd    0      en     enb   ib5    c_inp    c_inn  c_out c_hold rmsdet_opamp
 LC     c_out  c_inn  1G
 CC     c_inn  c_inp  1
 RLC    c_out  0      100k
