@@ -1,7 +1,7 @@
 # =============================================================================
 # stability.py -- loop gain of the difference amplifier
 # =============================================================================
-"""Loop gain by Middlebrook's double injection at the op-amp output.
+"""Loop gain by Middlebrook's double injection at the op-amp output, running and held.
 
 The loop is broken in this bench's own copy of the top level, between the
 op-amp output and vout, by a 0 V source (voltage injection) and a current
@@ -24,11 +24,12 @@ BROKEN = "\n".join([
 ])
 
 
-def bench(detector):
-    top = detector.top_level()
-    if AMP_LINE not in top:
-        raise RuntimeError("the op-amp instance of ip/rmsdet.spice is not the one this bench breaks")
-    detector.top_override = top.replace(AMP_LINE, BROKEN)
+LPF_LINE = "amp_p amp_n vout vzero inj_p inj_n hold rmsdet_lpf"
+
+
+def loop_margin(detector, top, name):
+    """Unity frequency, phase margin and DC loop gain of one loop configuration."""
+    detector.top_override = top
     body = detector.fixture(NOMINAL_GAIN, NOMINAL_OFFSET, "DC {vcm}", "DC {vcm}")
     body = ".param probe_v=1 probe_i=0\n" + body
     control = "\n".join([
@@ -45,12 +46,31 @@ def bench(detector):
         "let loop_im = imag(loop)",
         "wrdata loop.txt loop_re loop_im",
     ])
-    folder, _ = detector.run("loop", detector.deck(row_temp(), body, control))
+    folder, _ = detector.run(name, detector.deck(row_temp(), body, control))
     frequency, (real, imag) = read_wrdata(folder / "loop.txt", 2)
     crossing, margin = measure.phase_margin(frequency, real, imag)
-    figure("dc_loop_gain_db", 20 * math.log10(abs(complex(real[0], imag[0]))))
+    return crossing, margin, 20 * math.log10(abs(complex(real[0], imag[0])))
+
+
+def bench(detector):
+    top = detector.top_level()
+    for line in (AMP_LINE, LPF_LINE):
+        if top.count(line) != 1:
+            raise RuntimeError(f"the top level of ip/rmsdet.spice holds {top.count(line)} copies of {line!r}")
+    broken = top.replace(AMP_LINE, BROKEN)
+
+    # Running loop, through the network and the averaging capacitors
+    crossing, margin, gain = loop_margin(detector, broken, "loop")
+    figure("dc_loop_gain_db", gain)
     figure("unity_mhz", crossing / 1e6)
     figure("phase_margin_deg", margin)
+
+    # Wake loop: hold forced high, so the op-amp follows vzero. The source
+    # overrides the op-amp's own hold driver, which has settled low.
+    held = broken.replace(" hold rmsdet_", " hold_forced rmsdet_").replace(".ends rmsdet", "Vhold hold_forced vss DC {vdd}\n.ends rmsdet")
+    crossing, margin, _ = loop_margin(detector, held, "hold_loop")
+    figure("hold_unity_mhz", crossing / 1e6)
+    figure("hold_phase_margin_deg", margin)
 
 
 if __name__ == "__main__":

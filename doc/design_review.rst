@@ -115,8 +115,8 @@ covers it.
        op-amp bias comes up, C2n charges to about 0.27 V, and vout returns
        with a 1.0 to 1.1 us time constant.
      - serious
-     - While the op-amp wakes, C2n charges between tn0 and vzero and the
-       op-amp runs as a follower through tn0, then the plate moves to vout.
+     - While the op-amp wakes, its inputs leave the tap buses and it follows
+       vzero, so C2n charges to its zero-reading state through the network.
        The hold comes from the op-amp's own bias. C2p returns to vss, C2 is
        1.5 pF, the Miller capacitor 1.8 pF, and the DAC diode carries 30 uA
        (doc/failures/wake-railed-output.md).
@@ -145,3 +145,56 @@ covers it.
        rms value (30 degrees for two equal tones), and every tone run is read
        from 4.2 us, seven of the slowest averaging time constants.
      - twotone and hf benches; start-phase tests in tests/test_tones.py.
+
+2 Review of the wake change
+===========================
+
+The wake fix adds a hold interval, moves C2p and resizes the DAC feed, so it
+was reviewed in its first form by working cases through it in scratch
+simulations of the whole detector. The table below gives the findings and
+what became of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - First form, C2n's plate switched from vzero to vout at release. At ff,
+       wcs passives, 85 C, 1.08 V and vcm 0.75 V the plate changed over
+       between 0.33 and 0.46 V, C2n lost 50 mV through R1, and a 20 mV-peak
+       wake took 5.7 us.
+     - serious
+     - The plate stays on vout. During the hold the op-amp follows vzero, and
+       at release only its inputs change over, at nearly equal potentials.
+       The 20 mV-peak wake at that point then took 2.5 us in a scratch run.
+     - settle bench at the corners; the crossing itself is not a corner and
+       is recorded by make crossings.
+   * - V2
+     - The follower loop used during the hold has 33 to 52 deg of phase
+       margin in its first form, and 31 to 49 deg as built.
+     - moderate
+     - Open. Switching in 5.4 pF more Miller capacitance (63 deg) or feeding
+       back a third of vout through a divider to vzero (75 to 79 deg) each
+       slowed the wake past 3 us at slow and hot.
+     - stability bench, hold_phase_margin_deg; the project row
+       amplifier_stability_hold stands in signoff/pending.
+   * - V3
+     - Start-up at ff, wcs passives, 85 C, 1.32 V: the DAC bit current
+       settles 1.004 us after en, against 1 us.
+     - minor
+     - Open, not a corner. The locked corners give 0.74 to 0.84 us.
+     - startup deck at the corners; listed in signoff/pending.
+   * - V4
+     - The power-down operating point of one 200 mV-peak wake at slow failed
+       to converge with the schematic core, and the bench's guard missed the
+       gmin-to-source-stepping fallback.
+     - minor
+     - A failed operating point is retried once with gmin at 1e-11, and the
+       first log is kept beside the retry. The guard now matches the
+       fallback's own messages.
+     - settle bench at slow.

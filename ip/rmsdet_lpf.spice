@@ -63,45 +63,45 @@ XSn2    tn2      tn1      vss               rppd         w=2u     l=2.83u
 XSn1    tn1      tn0      vss               rppd         w=2u     l=2.92u
 XR2An   tn0      inj_n    vss               rppd         w=0.5u   l=530u              ; 269 kOhm
 XR2Bn   inj_n    vout     vss               rppd         w=0.5u   l=58.80u            ; 30 kOhm, DAC current to vout
-XC2n    tn0      c2n                        cap_cmim     w=31.6u  l=31.6u             ; 1.5 pF, tau = 0.45 us with R2
+XC2n    tn0      vout                       cap_cmim     w=31.6u  l=31.6u             ; 1.5 pF, tau = 0.45 us with R2
 
 * ------------------------------------------------------------------------------
 * Gain taps
 * ------------------------------------------------------------------------------
 * The op-amp inputs draw no current, so the switches carry none and their
 * resistance drops out of the gain.
-XTP15   tp15     tap[15]  amp_p    vss      sg13_lv_nmos w=2u     l=0.13u
-XTP14   tp14     tap[14]  amp_p    vss      sg13_lv_nmos w=2u     l=0.13u
-XTP13   tp13     tap[13]  amp_p    vss      sg13_lv_nmos w=2u     l=0.13u
-XTP12   tp12     tap[12]  amp_p    vss      sg13_lv_nmos w=2u     l=0.13u
-XTP11   tp11     tap[11]  amp_p    vss      sg13_lv_nmos w=2u     l=0.13u
-XTP10   tp10     tap[10]  amp_p    vss      sg13_lv_nmos w=2u     l=0.13u
-XTP9    tp9      tap[9]   amp_p    vss      sg13_lv_nmos w=2u     l=0.13u
-XTP8    tp8      tap[8]   amp_p    vss      sg13_lv_nmos w=2u     l=0.13u
-XTP7    tp7      tap[7]   amp_p    vss      sg13_lv_nmos w=2u     l=0.13u
-XTP6    tp6      tap[6]   amp_p    vss      sg13_lv_nmos w=2u     l=0.13u
-XTP5    tp5      tap[5]   amp_p    vss      sg13_lv_nmos w=2u     l=0.13u
-XTP4    tp4      tap[4]   amp_p    vss      sg13_lv_nmos w=2u     l=0.13u
-XTP3    tp3      tap[3]   amp_p    vss      sg13_lv_nmos w=2u     l=0.13u
-XTP2    tp2      tap[2]   amp_p    vss      sg13_lv_nmos w=2u     l=0.13u
-XTP1    tp1      tap[1]   amp_p    vss      sg13_lv_nmos w=2u     l=0.13u
-XTP0    tp0      tap[0]   amp_p    vss      sg13_lv_nmos w=2u     l=0.13u
-XTN15   tn15     tap[15]  amp_n    vss      sg13_lv_nmos w=2u     l=0.13u
-XTN14   tn14     tap[14]  amp_n    vss      sg13_lv_nmos w=2u     l=0.13u
-XTN13   tn13     tap[13]  amp_n    vss      sg13_lv_nmos w=2u     l=0.13u
-XTN12   tn12     tap[12]  amp_n    vss      sg13_lv_nmos w=2u     l=0.13u
-XTN11   tn11     tap[11]  amp_n    vss      sg13_lv_nmos w=2u     l=0.13u
-XTN10   tn10     tap[10]  amp_n    vss      sg13_lv_nmos w=2u     l=0.13u
-XTN9    tn9      tap[9]   amp_n    vss      sg13_lv_nmos w=2u     l=0.13u
-XTN8    tn8      tap[8]   amp_n    vss      sg13_lv_nmos w=2u     l=0.13u
-XTN7    tn7      tap[7]   amp_n    vss      sg13_lv_nmos w=2u     l=0.13u
-XTN6    tn6      tap[6]   amp_n    vss      sg13_lv_nmos w=2u     l=0.13u
-XTN5    tn5      tap[5]   amp_n    vss      sg13_lv_nmos w=2u     l=0.13u
-XTN4    tn4      tap[4]   amp_n    vss      sg13_lv_nmos w=2u     l=0.13u
-XTN3    tn3      tap[3]   amp_n    vss      sg13_lv_nmos w=2u     l=0.13u
-XTN2    tn2      tap[2]   amp_n    vss      sg13_lv_nmos w=2u     l=0.13u
-XTN1    tn1      tap[1]   amp_n    vss      sg13_lv_nmos w=2u     l=0.13u
-XTN0    tn0      tap[0]   amp_n    vss      sg13_lv_nmos w=2u     l=0.13u
+XTP15   tp15     tap[15]  bus_p    vss      sg13_lv_nmos w=2u     l=0.13u
+XTP14   tp14     tap[14]  bus_p    vss      sg13_lv_nmos w=2u     l=0.13u
+XTP13   tp13     tap[13]  bus_p    vss      sg13_lv_nmos w=2u     l=0.13u
+XTP12   tp12     tap[12]  bus_p    vss      sg13_lv_nmos w=2u     l=0.13u
+XTP11   tp11     tap[11]  bus_p    vss      sg13_lv_nmos w=2u     l=0.13u
+XTP10   tp10     tap[10]  bus_p    vss      sg13_lv_nmos w=2u     l=0.13u
+XTP9    tp9      tap[9]   bus_p    vss      sg13_lv_nmos w=2u     l=0.13u
+XTP8    tp8      tap[8]   bus_p    vss      sg13_lv_nmos w=2u     l=0.13u
+XTP7    tp7      tap[7]   bus_p    vss      sg13_lv_nmos w=2u     l=0.13u
+XTP6    tp6      tap[6]   bus_p    vss      sg13_lv_nmos w=2u     l=0.13u
+XTP5    tp5      tap[5]   bus_p    vss      sg13_lv_nmos w=2u     l=0.13u
+XTP4    tp4      tap[4]   bus_p    vss      sg13_lv_nmos w=2u     l=0.13u
+XTP3    tp3      tap[3]   bus_p    vss      sg13_lv_nmos w=2u     l=0.13u
+XTP2    tp2      tap[2]   bus_p    vss      sg13_lv_nmos w=2u     l=0.13u
+XTP1    tp1      tap[1]   bus_p    vss      sg13_lv_nmos w=2u     l=0.13u
+XTP0    tp0      tap[0]   bus_p    vss      sg13_lv_nmos w=2u     l=0.13u
+XTN15   tn15     tap[15]  bus_n    vss      sg13_lv_nmos w=2u     l=0.13u
+XTN14   tn14     tap[14]  bus_n    vss      sg13_lv_nmos w=2u     l=0.13u
+XTN13   tn13     tap[13]  bus_n    vss      sg13_lv_nmos w=2u     l=0.13u
+XTN12   tn12     tap[12]  bus_n    vss      sg13_lv_nmos w=2u     l=0.13u
+XTN11   tn11     tap[11]  bus_n    vss      sg13_lv_nmos w=2u     l=0.13u
+XTN10   tn10     tap[10]  bus_n    vss      sg13_lv_nmos w=2u     l=0.13u
+XTN9    tn9      tap[9]   bus_n    vss      sg13_lv_nmos w=2u     l=0.13u
+XTN8    tn8      tap[8]   bus_n    vss      sg13_lv_nmos w=2u     l=0.13u
+XTN7    tn7      tap[7]   bus_n    vss      sg13_lv_nmos w=2u     l=0.13u
+XTN6    tn6      tap[6]   bus_n    vss      sg13_lv_nmos w=2u     l=0.13u
+XTN5    tn5      tap[5]   bus_n    vss      sg13_lv_nmos w=2u     l=0.13u
+XTN4    tn4      tap[4]   bus_n    vss      sg13_lv_nmos w=2u     l=0.13u
+XTN3    tn3      tap[3]   bus_n    vss      sg13_lv_nmos w=2u     l=0.13u
+XTN2    tn2      tap[2]   bus_n    vss      sg13_lv_nmos w=2u     l=0.13u
+XTN1    tn1      tap[1]   bus_n    vss      sg13_lv_nmos w=2u     l=0.13u
+XTN0    tn0      tap[0]   bus_n    vss      sg13_lv_nmos w=2u     l=0.13u
 
 * ------------------------------------------------------------------------------
 * Power-down and wake
@@ -110,20 +110,19 @@ XTN0    tn0      tap[0]   amp_n    vss      sg13_lv_nmos w=2u     l=0.13u
 * R2 C2 span, divider included, and the DAC's common current cancels while
 * it ramps up after en.
 *
-* While the op-amp wakes (hold high), C2n stands between tn0 and vzero and
-* charges to its zero-reading state, and XHF closes the loop through tn0 so
-* that the op-amp comes up as a follower instead of railing low. The plate
-* then moves to vout, break before make, and the reading rises from zero.
+* While the op-amp wakes (hold high), its inputs leave the tap buses and it
+* runs as a follower of vzero, so vout never rails and C2n charges to exactly
+* its zero-reading state through the network. The inputs then return to the
+* buses, break before make, at nearly equal potentials, so no charge crosses
+* C2n and the reading rises from zero.
 XDCp    tp0      en_off   vss      vss      sg13_lv_nmos w=1u     l=0.13u
 XDCn    tn0      en_off   vss      vss      sg13_lv_nmos w=1u     l=0.13u
-XHF     tn0      hold     vout     vss      sg13_lv_nmos w=1u     l=0.5u              ; long for low leakage into tn0
-XHZ     c2n      hold     vzero    vss      sg13_lv_nmos w=1u     l=0.13u
-XRN     c2n      run      vout     vss      sg13_lv_nmos w=2u     l=0.13u
-XRP     c2n      run_n    vout     vdd      sg13_lv_pmos w=4u     l=0.13u             ; passes vout up to 0.9 V
+XRSP    bus_p    run      amp_p    vss      sg13_lv_nmos w=2u     l=0.13u
+XRSN    bus_n    run      amp_n    vss      sg13_lv_nmos w=2u     l=0.13u
+XHSP    vzero    hold     amp_p    vss      sg13_lv_nmos w=1u     l=0.13u             ; gate load only on vzero
+XHSN    vout     hold     amp_n    vss      sg13_lv_nmos w=1u     l=0.13u
 XIRP    run      hold     vdd      vdd      sg13_lv_pmos w=0.5u   l=2u                ; slow, so run lags hold
 XIRN    run      hold     vss      vss      sg13_lv_nmos w=0.5u   l=2u
-XIBP    run_n    run      vdd      vdd      sg13_lv_pmos w=1u     l=0.13u
-XIBN    run_n    run      vss      vss      sg13_lv_nmos w=0.5u   l=0.13u
 
 * ------------------------------------------------------------------------------
 * Dividers
