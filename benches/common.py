@@ -46,10 +46,10 @@ def tone_reading(detector, tones, gain, offset, temp, stop, step, start, name="t
     return measure.mean(time, reading, start, stop), (time, reading)
 
 
-def tone_10mhz(detector, amplitude, gain, offset, temp, name):
-    """Mean reading of one pre-charged 10 MHz tone, over ten periods after five tau."""
+def tone_10mhz(detector, amplitude, gain, offset, temp, name, step=TONE_STEP):
+    """Mean reading of one pre-charged 10 MHz tone, over five periods after seven tau."""
     mean, _ = tone_reading(detector, [(amplitude, TONE_FREQUENCY)], gain, offset, temp,
-                           TONE_STOP, TONE_STEP, TONE_START, name=name)
+                           TONE_STOP, step, TONE_START, name=name)
     return mean
 
 
