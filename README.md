@@ -13,6 +13,11 @@ on a two-stage Miller op-amp amplifies and averages the difference, a
 binary-weighted current DAC nulls the offset, and a 4-bit rppd tap sets the
 gain. The reading is vout - vzero.
 
+After en rises, the op-amp first follows vzero while its bias comes up, so
+that the averaging capacitor starts from its zero-reading state. Its inputs
+then return to the network, and the reading rises with the averaging time
+constant.
+
 ## 1 Block diagram
 
 ```
@@ -26,16 +31,17 @@ inn ──┘                 (tail)                  R2‖C2 ◄─┤ (Miller)
 ```
 
 The blocks are one file each in ip/, and the top level ip/rmsdet.spice holds
-only instances and estimated wire loads.
+only instances and estimated wire loads between the blocks. The core is also
+drawn (layout/rmsdet_core.py), and every bench simulates its extraction.
 
 | Cell | Contents |
 |---|---|
 | rmsdet_bias | Vgs-over-rppd reference and PTAT loop, each with its own start-up, mirror tree, DAC current mix |
-| rmsdet_core | signal and replica pairs (10u/2u), matched 40 uA tails, drain header switch |
+| rmsdet_core | signal and replica pairs (10u/2u), matched 40 uA tails, drain header switch; drawn common-centroid |
 | rmsdet_cmsense | 50 kOhm rppd from each input to the replica gates, cap_cmim to vss |
-| rmsdet_opamp | PMOS-input folded cascode into a PMOS common-source stage, Miller compensation, power-down |
-| rmsdet_lpf | rppd ladders with 16 gain taps, 2 pF averaging capacitors (tau 0.6 us), ripple section, two vdd/4 dividers |
-| rmsdet_dac | 9-bit binary-weighted PMOS DAC, 29 nA unit, each bit steered between the two legs |
+| rmsdet_opamp | PMOS-input folded cascode into a PMOS common-source stage, Miller compensation, power-down, wake hold |
+| rmsdet_lpf | rppd ladders with 16 gain taps, 1.5 pF averaging capacitors (tau 0.45 us), ripple section, two vdd/4 dividers, op-amp input switches for the wake |
+| rmsdet_dac | 9-bit binary-weighted PMOS DAC, 29 nA unit, 30 uA reference diode, each bit steered between the two legs |
 | rmsdet_ctrl | one-hot tap decoder, DAC steering gates and enables, SystemVerilog synthesised to sg13g2 cells |
 
 ## 2 Ports
@@ -97,8 +103,8 @@ at tt, 251 mV at slow and 183 mV at fast.
 ## 4 Set-up
 
 The project needs the tools on this machine: ngspice with the kit's OSDI
-models, Yosys with read_slang, Python 3.11 and `signoff`, the project's tested
-sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed
+models, Yosys with read_slang, KLayout's Python module (in $PYTHON_EXE),
+Python 3.11 and `signoff`, the project's tested sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed
 off; the rows and parts still open are listed in signoff/pending.
 
 Run a 100 mV-peak tone at 10 MHz through the detector trimmed at typical, and
@@ -110,8 +116,20 @@ Pass the tests (trim package and bench measurements):
 
     make test
 
-`bash .ci/run` builds everything from source, runs the tests, runs
-`signoff run` on each configuration in signoff/ and prints signoff/pending.
+`make layout` draws the core into build/layout/rmsdet_core.gds, and
+`make kit-rules` measures the kit's rules LU.b and the wide-line spacings on
+it with the project's own script. signoff/rmsdet_core.toml signs the drawn
+core off on its own (DRC, LVS, extraction and a squarer row).
+
+`bash .ci/run` builds everything from source, runs the tests and the kit-rule
+script, runs `signoff run` on each configuration in signoff/ and prints
+signoff/pending.
+
+Two records are too long for CI and are made by make targets, which write
+their results into doc/records/ whether the limits are met or not:
+`make mismatch-temperature` (30 mismatch samples trimmed at 27 C at each
+corner and read at -40 and 85 C) and `make crossings` (each block's bench at
+the crossings of the specification's ranges).
 
 The block testbenches used in design are in benches/block/. Each includes a
 file header.spice from its run folder, which holds the corner's model
