@@ -11,33 +11,43 @@
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
-* PMOS sources share one 2u/1u finger, 2.5 uA a finger at 10 uA in ibias.
+* PMOS sources share one 2u/1u finger, 2.5 uA a finger at 10 uA in ibias. The
+* NMOS branch carries 10 uA so that vsink, which drives the sink rows, still
+* settles before hold falls at wake.
 
 XMPB   ibias  ibias  vdd    vdd   sg13_lv_pmos w=8u   l=1u ng=4   ; diode, 10 uA
 XMPT   tail   ibias  vdd    vdd   sg13_lv_pmos w=16u  l=1u ng=8   ; tail, 20 uA
-XMPX   vcasn  ibias  vdd    vdd   sg13_lv_pmos w=4u   l=1u ng=2   ; NMOS bias branch, 5 uA
-XRB    vcasn  vsink  vss          rppd         w=1u   l=92u       ; 24k, cascode gate 0.12 V over sink gate
-XMNB   vsink  vsink  vss    vss   sg13_lv_nmos w=2u   l=3u  ng=1  ; sink unit, long for low gm and noise
+XMPX   vcasn  ibias  vdd    vdd   sg13_lv_pmos w=8u   l=1u ng=4   ; NMOS bias branch, 10 uA
+XRB    vcasn  vsink  vss          rppd         w=1u   l=69u       ; 18k, cascode gate 0.18 V over sink gate
+XMNB   vsink  vsink  vss    vss   sg13_lv_nmos w=4u   l=3u  ng=2  ; 2 sink units, long for low gm and noise
 
 * ------------------------------------------------------------------------------
 * Input pair and folded cascode
 * ------------------------------------------------------------------------------
 * inn drives the diode side of the top mirror, inp the output side.
+*
+* The sinks and the mirror are sized for the offset left after the 27 C trim,
+* which the offset DAC does not follow over temperature. Each sink is two rows
+* of six sink units in series, which keeps the current and gm of three units at
+* four times their area. The mirror is wide to stay near weak inversion, where
+* its share of the offset moves less with temperature.
 
 XMP1   foldn  inn    tail   tail  sg13_lv_pmos w=200u l=1u ng=20  ; 200 um2 for flicker noise, weak inversion
 XMP2   foldp  inp    tail   tail  sg13_lv_pmos w=200u l=1u ng=20  ; matches XMP1
-XMN1A  foldn  vsink  vss    vss   sg13_lv_nmos w=6u   l=3u  ng=3  ; 15 uA, 3 units
-XMN1B  foldp  vsink  vss    vss   sg13_lv_nmos w=6u   l=3u  ng=3  ; matches XMN1A
+XMN1A1 foldn  vsink  sinka  vss   sg13_lv_nmos w=12u  l=3u  ng=6  ; 15 uA, 2 x 6 units
+XMN1A2 sinka  vsink  vss    vss   sg13_lv_nmos w=12u  l=3u  ng=6
+XMN1B1 foldp  vsink  sinkb  vss   sg13_lv_nmos w=12u  l=3u  ng=6  ; matches XMN1A1 and XMN1A2
+XMN1B2 sinkb  vsink  vss    vss   sg13_lv_nmos w=12u  l=3u  ng=6
 XMN2A  pgate  vcasn  foldn  vss   sg13_lv_nmos w=8u   l=1u  ng=2  ; cascode, wide for low Vgs
 XMN2B  first  vcasn  foldp  vss   sg13_lv_nmos w=8u   l=1u  ng=2  ; matches XMN2A
-XMP3A  pgate  pgate  vdd    vdd   sg13_lv_pmos w=8u   l=1u  ng=2  ; mirror diode, 5 uA near weak inversion
-XMP3B  first  pgate  vdd    vdd   sg13_lv_pmos w=8u   l=1u  ng=2  ; mirror output
+XMP3A  pgate  pgate  vdd    vdd   sg13_lv_pmos w=20u  l=1u  ng=5  ; mirror diode, 5 uA near weak inversion
+XMP3B  first  pgate  vdd    vdd   sg13_lv_pmos w=20u  l=1u  ng=5  ; mirror output
 
 * ------------------------------------------------------------------------------
 * Output stage and compensation
 * ------------------------------------------------------------------------------
 
-XMP7   out    first  vdd    vdd   sg13_lv_pmos w=48u  l=1u  ng=12 ; 6 x XMP3A density, gm for the output pole
+XMP7   out    first  vdd    vdd   sg13_lv_pmos w=120u l=1u  ng=30 ; 6 x XMP3A density, gm for the output pole
 XMN8   out    vsink  vss    vss   sg13_lv_nmos w=10u  l=3u  ng=5  ; 25 uA, 5 sink units
 XRZ    first  cz     vss          rppd         w=1u   l=20u       ; 5.2k, zero into the left half-plane
 XCC    cz     out                 cap_cmim     w=34.6u l=34.6u    ; 1.8 pF, 60 deg at every corner, fast wake

@@ -1,0 +1,103 @@
+# Op-amp offset drifted after the 27 C trim
+
+Eight mismatch samples at tt, trimmed at 27 C, read up to 2.9 mV at zero input
+at 85 C, and the offset ratio reached 0.86 against its limit of 0.5. The
+op-amp's own input offset moved by up to 0.08 mV between 27 C and either end of
+the range, which is 2.2 mV at vout through the noise gain of about 27. The
+offset DAC follows the squarer's offset and does not remove it.
+
+## 1 Cause
+
+Each load of the first stage adds its threshold mismatch times its gm over the
+pair's gm to the input offset. The pair runs in weak inversion, the sinks and
+the mirror nearer strong inversion, and the op-amp bias from rmsdet_bias falls
+from 11.35 to 8.16 uA between -40 and 85 C at tt, so that ratio moves by 9 %
+for the sinks and 23 % for the mirror over the range. The 6u/3u sinks and
+the 8u/1u mirror were small, so their shares of the offset were large.
+
+The kit also draws its 2 nm length mismatch once for each instance, whatever
+its width. In the 200u/1u pair this is 0.2 % of current factor, which the
+weak-inversion pair reads as an offset proportional to absolute temperature.
+
+## 2 Fix
+
+- Each sink is two rows of six sink units in series (XMN1A1 and XMN1A2, XMN1B1
+  and XMN1B2, 12u/3u each). This keeps the current and gm of three units at
+  four times their area, and the stack tracks the sink unit, so the systematic
+  offset stays flat over temperature. The lower row runs below its own
+  saturation voltage as part of the stack.
+- The mirror grows from 8u/1u to 20u/1u near weak inversion, and XMP7 from
+  48u/1u to 120u/1u to keep six times the mirror's density.
+- The NMOS bias branch carries 10 uA instead of 5 uA (XMPX 8u/1u, XMNB two sink
+  units). With 5 uA the larger sink gates brought vsink up about 0.1 us later,
+  the first stage took over only as hold fell, and a 40 mV-peak wake at tt and
+  85 C took 2.54 us instead of 2.09 us. The op-amp draws 75.0 uA instead of
+  70.0 uA at tt.
+- XRB drops from 24k to 18k, so the cascode gate sits 0.18 V instead of 0.12 V
+  above vsink and the upper sink row keeps 32 mV of saturation margin at the
+  fast corner (the old sink had 21 mV).
+
+## 3 Runs
+
+The op-amp alone was run as a follower at tt, 0.30 V input, 100 kOhm load, with
+the bias current of rmsdet_bias at each temperature, in a deck outside the
+project. A series source in the gate of one device at a time gave a 3-sigma
+shift (3.9 mV/sqrt(WL) for sg13_lv_nmos, 2.2 mV/sqrt(WL) for sg13_lv_pmos, WL
+in um2). The table below gives the input offset at 27 C and its change at -40
+and 85 C.
+
+| Shift | Before, 3 sigma and offset (mV) | Before, change at -40 / 85 C (mV) | After, 3 sigma and offset (mV) | After, change at -40 / 85 C (mV) |
+|---|---|---|---|---|
+| XMP1 | 0.467, 0.467 | 0.000 / 0.000 | 0.467, 0.467 | 0.000 / 0.000 |
+| XMN1A | 2.758, 1.335 | -0.067 / +0.055 | 1.379, 0.682 | -0.033 / +0.030 |
+| XMN2A | 4.137, 0.077 | -0.010 / +0.017 | 4.137, 0.051 | -0.005 / +0.008 |
+| XMP3A | 2.333, 0.579 | -0.067 / +0.067 | 1.476, 0.495 | -0.040 / +0.039 |
+| XMP7 | 0.953, 0.002 | 0.000 / 0.000 | 0.602, 0.001 | 0.000 / 0.000 |
+| XMN1A, 3.9 mV (review case W3) | 1.893 | -0.094 / +0.077 | 1.942 | -0.091 / +0.085 |
+
+A fixed 3.9 mV on a sink still gives the same offset, because the sink keeps
+its gm, but it is now 8.5 sigma of the larger sink instead of 4.2 sigma.
+
+One hundred copies of the same follower with the kit's mismatch (seed 1) gave
+the spread below, for all devices and for one group at a time.
+
+| Figure (mV, one sigma) | Before | After |
+|---|---|---|
+| Offset at 27 C | 0.757 | 0.497 |
+| Change at -40 / 85 C | 0.055 / 0.050 | 0.036 / 0.033 |
+| Sinks alone, change at -40 / 85 C | 0.041 / 0.035 | 0.019 / 0.016 |
+| Mirror alone, change at -40 / 85 C | 0.032 / 0.032 | 0.022 / 0.021 |
+| Pair alone, change at -40 / 85 C | 0.022 / 0.018 | 0.022 / 0.018 |
+
+The detector rows were run with `signoff sim signoff/rmsdet.toml mismatch_temp
+--corner tt --samples 8 -j 3`, before at 08:29 UTC and after at 10:09 UTC, with
+the drawn core. The new devices change the order of the draws, so a sample
+number is not the same part before and after. The table below summarises them.
+
+| Figure | Before | After |
+|---|---|---|
+| offset_ratio | 0.020 to 0.858, 5 of 16 over 0.5 | 0.008 to 0.752, 2 of 16 over 0.5 |
+| error_db | -1.77 to +1.16 | -1.59 to +0.95 |
+| Sample 2, zero reading at -40 / 85 C (mV) | -1.20 / +2.39 | -1.78 / +0.76 |
+| Sample 2, offset_ratio at -40 / 85 C | 0.25 / 0.70 | 0.38 / 0.22 |
+
+The stability and settle benches were run on the tree after the fix and, for
+the figures before, on a copy of it that differed only in the op-amp. The
+stability bench (`--corner slow,tt,fast --at temp=-40,85`) gives 78.2 to
+110.3 deg and a DC loop gain of 45.2 to 51.3 dB, against 79.7 to 112.3 deg and
+42.8 to 48.9 dB before. The settle bench wakes within 1.47 to 2.57 us at every
+corner and temperature, against 1.47 to 2.52 us before. The first-stage
+devices keep at least 32 mV of saturation margin at slow (-40 C, input 0.20 V)
+and fast (85 C, input 0.44 V).
+
+## 4 Still open
+
+The offset ratio still reaches 0.75 at 85 C. In that sample the op-amp's
+offset is 1.2 mV and moves 0.06 mV (1.7 mV at vout), the reading at 27 C is
+already -0.35 mV from the trim step, and the remaining -0.49 mV comes from
+outside the op-amp, with a squarer offset of 1.1 mV. The pair's length
+mismatch is now as large as the sinks' or the mirror's share. A 200u/2u pair
+halves it, but it lowered the hold-mode phase margin from 30.8 to 24.4 deg and
+the loop crossing from 10 to 7 MHz, and it still left one of 16 values at
+0.57, so it was not taken. Once the op-amp is drawn, each finger is extracted
+as its own instance, as in the core, and draws its own length mismatch.
