@@ -31,17 +31,59 @@ XMNB   vsink  vsink  vss    vss   sg13_lv_nmos w=4u   l=3u  ng=2  ; 2 sink units
 * of six sink units in series, which keeps the current and gm of three units at
 * four times their area. The mirror is wide to stay near weak inversion, where
 * its share of the offset moves less with temperature.
+*
+* The pair, the sinks and the mirror are written as the units they are drawn
+* from, one instance a unit, as the drawn core is extracted. The kit draws its
+* width and length mismatch once for each instance whatever its size, so one
+* 20-finger instance would carry a single full length draw, whose current-
+* factor error gives an offset proportional to absolute temperature that the
+* 27 C trim cannot follow. Threshold and mobility mismatch scale with area and
+* do not change with the split.
 
-XMP1   foldn  inn    tail   tail  sg13_lv_pmos w=200u l=1u ng=20  ; 200 um2 for flicker noise, weak inversion
-XMP2   foldp  inp    tail   tail  sg13_lv_pmos w=200u l=1u ng=20  ; matches XMP1
-XMN1A1 foldn  vsink  sinka  vss   sg13_lv_nmos w=12u  l=3u  ng=6  ; 15 uA, 2 x 6 units
-XMN1A2 sinka  vsink  vss    vss   sg13_lv_nmos w=12u  l=3u  ng=6
-XMN1B1 foldp  vsink  sinkb  vss   sg13_lv_nmos w=12u  l=3u  ng=6  ; matches XMN1A1 and XMN1A2
-XMN1B2 sinkb  vsink  vss    vss   sg13_lv_nmos w=12u  l=3u  ng=6
+XMP1A  foldn  inn    tail   tail  sg13_lv_pmos w=50u  l=1u ng=5   ; 4 units a side, 200 um2 for flicker noise, weak inversion
+XMP1B  foldn  inn    tail   tail  sg13_lv_pmos w=50u  l=1u ng=5
+XMP1C  foldn  inn    tail   tail  sg13_lv_pmos w=50u  l=1u ng=5
+XMP1D  foldn  inn    tail   tail  sg13_lv_pmos w=50u  l=1u ng=5
+XMP2A  foldp  inp    tail   tail  sg13_lv_pmos w=50u  l=1u ng=5   ; matches XMP1A to XMP1D
+XMP2B  foldp  inp    tail   tail  sg13_lv_pmos w=50u  l=1u ng=5
+XMP2C  foldp  inp    tail   tail  sg13_lv_pmos w=50u  l=1u ng=5
+XMP2D  foldp  inp    tail   tail  sg13_lv_pmos w=50u  l=1u ng=5
+XMN1A11 foldn  vsink  sinka  vss   sg13_lv_nmos w=2u   l=3u  ng=1  ; 15 uA, 2 rows of 6 sink units
+XMN1A12 foldn  vsink  sinka  vss   sg13_lv_nmos w=2u   l=3u  ng=1
+XMN1A13 foldn  vsink  sinka  vss   sg13_lv_nmos w=2u   l=3u  ng=1
+XMN1A14 foldn  vsink  sinka  vss   sg13_lv_nmos w=2u   l=3u  ng=1
+XMN1A15 foldn  vsink  sinka  vss   sg13_lv_nmos w=2u   l=3u  ng=1
+XMN1A16 foldn  vsink  sinka  vss   sg13_lv_nmos w=2u   l=3u  ng=1
+XMN1A21 sinka  vsink  vss    vss   sg13_lv_nmos w=2u   l=3u  ng=1
+XMN1A22 sinka  vsink  vss    vss   sg13_lv_nmos w=2u   l=3u  ng=1
+XMN1A23 sinka  vsink  vss    vss   sg13_lv_nmos w=2u   l=3u  ng=1
+XMN1A24 sinka  vsink  vss    vss   sg13_lv_nmos w=2u   l=3u  ng=1
+XMN1A25 sinka  vsink  vss    vss   sg13_lv_nmos w=2u   l=3u  ng=1
+XMN1A26 sinka  vsink  vss    vss   sg13_lv_nmos w=2u   l=3u  ng=1
+XMN1B11 foldp  vsink  sinkb  vss   sg13_lv_nmos w=2u   l=3u  ng=1  ; matches the XMN1A units
+XMN1B12 foldp  vsink  sinkb  vss   sg13_lv_nmos w=2u   l=3u  ng=1
+XMN1B13 foldp  vsink  sinkb  vss   sg13_lv_nmos w=2u   l=3u  ng=1
+XMN1B14 foldp  vsink  sinkb  vss   sg13_lv_nmos w=2u   l=3u  ng=1
+XMN1B15 foldp  vsink  sinkb  vss   sg13_lv_nmos w=2u   l=3u  ng=1
+XMN1B16 foldp  vsink  sinkb  vss   sg13_lv_nmos w=2u   l=3u  ng=1
+XMN1B21 sinkb  vsink  vss    vss   sg13_lv_nmos w=2u   l=3u  ng=1
+XMN1B22 sinkb  vsink  vss    vss   sg13_lv_nmos w=2u   l=3u  ng=1
+XMN1B23 sinkb  vsink  vss    vss   sg13_lv_nmos w=2u   l=3u  ng=1
+XMN1B24 sinkb  vsink  vss    vss   sg13_lv_nmos w=2u   l=3u  ng=1
+XMN1B25 sinkb  vsink  vss    vss   sg13_lv_nmos w=2u   l=3u  ng=1
+XMN1B26 sinkb  vsink  vss    vss   sg13_lv_nmos w=2u   l=3u  ng=1
 XMN2A  pgate  vcasn  foldn  vss   sg13_lv_nmos w=8u   l=1u  ng=2  ; cascode, wide for low Vgs
 XMN2B  first  vcasn  foldp  vss   sg13_lv_nmos w=8u   l=1u  ng=2  ; matches XMN2A
-XMP3A  pgate  pgate  vdd    vdd   sg13_lv_pmos w=20u  l=1u  ng=5  ; mirror diode, 5 uA near weak inversion
-XMP3B  first  pgate  vdd    vdd   sg13_lv_pmos w=20u  l=1u  ng=5  ; mirror output
+XMP3A1 pgate  pgate  vdd    vdd   sg13_lv_pmos w=4u   l=1u  ng=1  ; mirror diode, 5 units, 5 uA near weak inversion
+XMP3A2 pgate  pgate  vdd    vdd   sg13_lv_pmos w=4u   l=1u  ng=1
+XMP3A3 pgate  pgate  vdd    vdd   sg13_lv_pmos w=4u   l=1u  ng=1
+XMP3A4 pgate  pgate  vdd    vdd   sg13_lv_pmos w=4u   l=1u  ng=1
+XMP3A5 pgate  pgate  vdd    vdd   sg13_lv_pmos w=4u   l=1u  ng=1
+XMP3B1 first  pgate  vdd    vdd   sg13_lv_pmos w=4u   l=1u  ng=1  ; mirror output, matches XMP3A
+XMP3B2 first  pgate  vdd    vdd   sg13_lv_pmos w=4u   l=1u  ng=1
+XMP3B3 first  pgate  vdd    vdd   sg13_lv_pmos w=4u   l=1u  ng=1
+XMP3B4 first  pgate  vdd    vdd   sg13_lv_pmos w=4u   l=1u  ng=1
+XMP3B5 first  pgate  vdd    vdd   sg13_lv_pmos w=4u   l=1u  ng=1
 
 * ------------------------------------------------------------------------------
 * Output stage and compensation
