@@ -32,22 +32,18 @@ XMNB   vsink  vsink  vss    vss   sg13_lv_nmos w=4u   l=3u  ng=2  ; 2 sink units
 * four times their area. The mirror is wide to stay near weak inversion, where
 * its share of the offset moves less with temperature.
 *
-* The pair, the sinks and the mirror are written as the units they are drawn
-* from, one instance a unit, as the drawn core is extracted. The kit draws its
-* width and length mismatch once for each instance whatever its size, so one
-* 20-finger instance would carry a single full length draw, whose current-
-* factor error gives an offset proportional to absolute temperature that the
-* 27 C trim cannot follow. Threshold and mobility mismatch scale with area and
-* do not change with the split.
+* The sinks and the mirror are written as the units they are drawn from, one
+* instance a unit, as the drawn core is extracted. The kit draws its width and
+* length mismatch once for each instance whatever its size, so one six-finger
+* instance would carry a single full draw, whose current-factor error gives an
+* offset proportional to absolute temperature that the 27 C trim cannot
+* follow. Threshold and mobility mismatch scale with area and do not change
+* with the split. The pair stays one instance a side: split into two, four or
+* five units, the op-amp bench's wake at ss and -40 C stopped with a time step
+* too small on the tail node (doc/failures/opamp-offset-drift.md).
 
-XMP1A  foldn  inn    tail   tail  sg13_lv_pmos w=50u  l=1u ng=5   ; 4 units a side, 200 um2 for flicker noise, weak inversion
-XMP1B  foldn  inn    tail   tail  sg13_lv_pmos w=50u  l=1u ng=5
-XMP1C  foldn  inn    tail   tail  sg13_lv_pmos w=50u  l=1u ng=5
-XMP1D  foldn  inn    tail   tail  sg13_lv_pmos w=50u  l=1u ng=5
-XMP2A  foldp  inp    tail   tail  sg13_lv_pmos w=50u  l=1u ng=5   ; matches XMP1A to XMP1D
-XMP2B  foldp  inp    tail   tail  sg13_lv_pmos w=50u  l=1u ng=5
-XMP2C  foldp  inp    tail   tail  sg13_lv_pmos w=50u  l=1u ng=5
-XMP2D  foldp  inp    tail   tail  sg13_lv_pmos w=50u  l=1u ng=5
+XMP1   foldn  inn    tail   tail  sg13_lv_pmos w=200u l=1u ng=20  ; 200 um2 for flicker noise, weak inversion
+XMP2   foldp  inp    tail   tail  sg13_lv_pmos w=200u l=1u ng=20  ; matches XMP1
 XMN1A11 foldn  vsink  sinka  vss   sg13_lv_nmos w=2u   l=3u  ng=1  ; 15 uA, 2 rows of 6 sink units
 XMN1A12 foldn  vsink  sinka  vss   sg13_lv_nmos w=2u   l=3u  ng=1
 XMN1A13 foldn  vsink  sinka  vss   sg13_lv_nmos w=2u   l=3u  ng=1
