@@ -133,9 +133,15 @@ covers it.
      - tt, a 3-sigma shift on one folded-cascode sink: the trimmed zero
        reading moves by up to 3 mV over temperature, against about 2 mV.
      - moderate
-     - See doc/failures/opamp-offset-drift.md.
+     - Partly fixed. Each sink is two series rows of six 2u/3u units and the
+       mirror is 20u/1u, both written as their drawn units, so that each unit
+       draws its own width and length mismatch. The samples over half the
+       20 mV-peak reading fell from 58 to 25 of 180 and the worst ratio from
+       1.42 to 0.97 (records of 56f8042 and 04096c3); the rest stays open in
+       signoff/pending (doc/failures/opamp-offset-drift.md).
      - make mismatch-temperature (30 samples, three corners, -40 and 85 C);
-       the project rows mismatch_temp_error and mismatch_temp_offset.
+       the project rows mismatch_temp_error and mismatch_temp_offset (8
+       samples in CI).
    * - W4
      - Two tones started at 45 degrees each, so the operating point saw twice
        the true mean square, and the 100 MHz run was read 2.0 us after a

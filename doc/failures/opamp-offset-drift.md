@@ -90,14 +90,60 @@ corner and temperature, against 1.47 to 2.52 us before. The first-stage
 devices keep at least 32 mV of saturation margin at slow (-40 C, input 0.20 V)
 and fast (85 C, input 0.44 V).
 
-## 4 Still open
+## 4 Second and third attempts: the drawn units
 
-The offset ratio still reaches 0.75 at 85 C. In that sample the op-amp's
-offset is 1.2 mV and moves 0.06 mV (1.7 mV at vout), the reading at 27 C is
-already -0.35 mV from the trim step, and the remaining -0.49 mV comes from
-outside the op-amp, with a squarer offset of 1.1 mV. The pair's length
-mismatch is now as large as the sinks' or the mirror's share. A 200u/2u pair
-halves it, but it lowered the hold-mode phase margin from 30.8 to 24.4 deg and
-the loop crossing from 10 to 7 MHz, and it still left one of 16 values at
-0.57, so it was not taken. Once the op-amp is drawn, each finger is extracted
-as its own instance, as in the core, and draws its own length mismatch.
+The kit draws width and length mismatch (4 nm and 2 nm, one sigma) once for
+each instance whatever its size, while threshold and mobility mismatch scale
+with area. A 20-finger instance therefore carries one full length draw, a
+current-factor error of 0.2 % for a 1 um length, which the weak-inversion pair
+and the loads turn into an input offset of n Ut times that error: about 65 uV,
+proportional to absolute temperature, which the 27 C trim cannot follow. A
+drawn device is made of unit fingers whose edges vary on their own, and the
+drawn core is extracted with one instance for each unit.
+
+- Attempt 2, taken: the sinks (24 units of 2u/3u) and the mirror (10 units of
+  4u/1u) are written as their drawn units, one instance each. The circuit is
+  otherwise unchanged.
+- Attempt 3, not taken: the pair written as two, four or five units a side as
+  well. With the pair in four units, sinks and mirror in units,
+  `signoff sim signoff/rmsdet.toml mismatch_temp --corner tt --samples 16 -j 3`
+  gave 1 of 32 values over 0.5 (0.502 at 85 C, a sample whose offset code is
+  217, far from the centre of 256) and a spread of the zero-reading change
+  from -40 to 85 C of 1.09 mV (one sigma), against 1.99 mV for the first 16
+  samples of the record of 6e56f6e. But the op-amp bench of `make crossings`
+  then stopped at the rise of en with a time step too small on the tail node
+  at five of its nine points (slow_cold_low, slow_cold_high, slow_hot_low,
+  ss_bcs_cold and ff_wcs_hot). At slow_cold_low the bench also stopped with
+  the pair in two or five units, and with the pair in four units and the
+  sinks and mirror as single instances; it ran with sinks and mirror in units
+  and the pair as one instance. The tail floats in power-down, and holding
+  it would change the wake, which was not tried here.
+
+## 5 Records
+
+`make mismatch-temperature` (30 samples at tt, slow and fast, -40 and 85 C):
+
+| Commit | Op-amp | Values over 0.5, of 60 at tt / slow / fast | Worst offset ratio | Spread of the change from -40 to 85 C at tt (mV, one sigma) |
+|---|---|---|---|---|
+| 56f8042 | before this note | 19 / 17 / 22 | 1.417 (fast, 85 C) | not kept |
+| 6e56f6e | attempt 1 | 12 / 7 / 14 | 1.047 (fast, 85 C) | 2.36 |
+| 04096c3 | attempt 2 | 6 / 8 / 11 | 0.967 (fast, 85 C) | 2.13 |
+
+The worst error stays inside -2 to 2 dB in every record after 56f8042.
+
+## 6 Still open
+
+After attempt 2, 25 of the 180 values of the record of 04096c3 still read an
+offset ratio over 0.5, up to 0.967 at fast and 85 C, and mismatch_temp_offset
+stays in signoff/pending. The zero reading of a sample moves with temperature
+by 2.1 to 2.6 mV (one sigma, -40 to 85 C, at vout), against the 2 mV that half
+the 20 mV-peak reading allows, and up to half a DAC step (0.9 mV at vout) is
+already used by the trim at 27 C. The pair's length draw, which attempt 3
+removed in a scratch copy, is the largest share left in the op-amp; the DAC
+correction's own drift (2.6 to 4.7 % at the crossings, doc/records/crossings.rst)
+adds to samples far from the centre code. A 200u/2u pair halves the pair's
+share, but in a run of attempt 1 it lowered the hold-mode phase margin from
+30.8 to 24.4 deg and the loop crossing from 10 to 7 MHz, and still left one of
+16 values at 0.57, so it was not taken. Once the op-amp is drawn, its pair
+fingers are extracted as their own instances, as in the core, and the record
+is to be made again on that extraction.
