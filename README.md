@@ -60,45 +60,55 @@ The top cell has the following ports; digital inputs are static CMOS levels.
 
 ## 3 Results
 
-Every figure below is from the schematic: transistor-level SPICE of every
-block with estimated wire loads, no layout extracted. They were made by
-`signoff run signoff/rmsdet.toml` in the CI run of commit ea06fec, except the
-power-down and start-up rows, which come from the clean copy that the faults
-check of `signoff run signoff/rmsdet.toml --only faults` simulated on the same
-circuits (that CI run could not read the logic netlist for its two decks).
-Corners are tt (1.20 V, 27 C, vcm 0.70 V), slow (ss, wcs passives, 1.08 V,
--40 C, vcm 0.65 V) and fast (ff, bcs passives, 1.32 V, 85 C, vcm 0.75 V); the
-error rows run at -40 and 85 C at each corner after the 27 C trim.
+The figures below come from `signoff run signoff/rmsdet.toml` and
+`signoff run signoff/rmsdet_core.toml` in the CI run of commit 27e9a35 on a
+clean clone (`bash .ci/run`, 26.5 minutes on 8 cores). The detector rows
+simulate the drawn core from its layout with capacitance extracted, and every
+other block from its schematic with estimated wire loads (signoff labels such
+a row "schematic", because not every block is drawn). The core_squarer row
+simulates the extracted core alone. Corners are tt (1.20 V, 27 C, vcm 0.70 V),
+slow (ss, wcs passives, 1.08 V, -40 C, vcm 0.65 V) and fast (ff, bcs passives,
+1.32 V, 85 C, vcm 0.75 V). The error, wake and mismatch-over-temperature rows
+run at -40 and 85 C at each corner after the 27 C trim.
 
-| Row | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| function_tt: 100 mV peak, 10 MHz, trimmed (dB) | -1 to 1 | -0.08 | | |
-| function (dB) | -2 to 2 | -0.08 | +0.89 | -0.63 |
-| error_40mv, -40 / 85 C (dB) | -2 to 2 | +0.44 / -0.79 | +0.96 / -0.27 | +0.42 / -0.63 |
-| error_89mv, -40 / 85 C (dB) | -2 to 2 | +0.71 / -0.70 | +0.89 / -0.59 | +0.64 / -0.63 |
-| error_200mv, -40 / 85 C (dB) | -2 to 2 | +0.84 / -0.66 | +1.19 / -0.60 | +0.76 / -0.62 |
-| two_tone (dB) | -0.5 to 0.5 | +0.07 | +0.10 | +0.06 |
-| frequency_response, 100 against 10 MHz (dB) | -1 to 1 | -0.005 | -0.006 | -0.004 |
-| ripple, stretch (dB) | 0.3 | 0.06 | 0.10 | 0.03 |
-| wake_settling, worst of nominal and two 3 mV offset parts (us) | 5 | 3.37 | 3.27 | 3.53 |
-| power_down_current (uA) | 1 | 0.007 | 0.0005 | 0.36 |
-| active_power (mW) | 0.6 | 0.242 | | |
-| amplifier_stability, phase margin (deg) | 60 | 102 | 93 | 130 |
-| reference_startup, later of reference and DAC (us) | 1 | 0.17 | 0.16 | 0.19 |
-| trimmed_offset, worst of 30 samples | 0.5 | 0.23 | | |
-| untrimmed_offset, 3 sigma of 30 samples, stretch (mV) | none | 2.88 | | |
-| error_40mv_vcm, project row, read at vcm 0.65 and 0.75 V (dB) | -2 to 2 | -0.31 | +0.96 | -0.66 |
+| Row | Source | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| function_tt: 100 mV peak, 10 MHz, trimmed (dB) | extracted core | -1 to 1 | -0.01 | | |
+| function (dB) | extracted core | -2 to 2 | -0.01 | +0.89 | -0.57 |
+| error_40mv, -40 / 85 C (dB) | extracted core | -2 to 2 | +0.84 / -0.40 | +0.93 / -0.39 | +0.78 / -0.31 |
+| error_89mv, -40 / 85 C (dB) | extracted core | -2 to 2 | +0.79 / -0.61 | +0.88 / -0.61 | +0.71 / -0.56 |
+| error_200mv, -40 / 85 C (dB) | extracted core | -2 to 2 | +0.85 / -0.64 | +1.19 / -0.60 | +0.77 / -0.60 |
+| two_tone (dB) | extracted core | -0.5 to 0.5 | +0.008 | +0.016 | -0.001 |
+| frequency_response, 100 against 10 MHz (dB) | extracted core | -1 to 1 | -0.005 | -0.006 | -0.004 |
+| ripple, stretch (dB) | extracted core | 0.3 | 0.066 | 0.097 | 0.034 |
+| wake_settling, worst of three parts (us) | extracted core | 5 | 1.93 | 2.12 | 1.88 |
+| wake_40mv, project row, -40 / 85 C (us) | extracted core | 5 | 2.12 / 2.08 | 2.52 / 2.38 | 1.78 / 1.84 |
+| wake_200mv, project row, -40 / 85 C (us) | extracted core | 5 | 1.72 / 2.08 | 2.57 / 2.43 | 1.47 / 1.88 |
+| power_down_current (uA) | extracted core | 1 | 0.010 | 0.0006 | 0.46 |
+| active_power (mW) | extracted core | 0.6 | 0.275 | | |
+| amplifier_stability, phase margin (deg) | extracted core | 60 | 88 | 79 | 110 |
+| amplifier_stability_hold, project row, open (deg) | extracted core | 60 | 40 | 44 | 30 |
+| reference_startup, latest of reference, op-amp tail and DAC MSB (us) | extracted core | 1 | 0.77 | 0.74 | 0.84 |
+| trimmed_offset, worst of 30 samples | extracted core | 0.5 | 0.22 | | |
+| untrimmed_offset, 3 sigma of 30 samples, stretch (mV) | extracted core | none | 2.16 | | |
+| error_40mv_vcm, project row, read at vcm 0.65 and 0.75 V (dB) | extracted core | -2 to 2 | +0.11 | +0.93 | -0.33 |
+| mismatch_temp_error, project row, 8 samples at -40 and 85 C (dB) | extracted core | -2 to 2 | -1.01 to +0.97 | | |
+| mismatch_temp_offset, project row, 8 samples at -40 and 85 C, open | extracted core | 0.5 | 0.57 | | |
+| core_squarer, vs_sig - vs_rep at 100 mV DC (mV) | extracted core | 5 to 11 | 7.62 | 9.48 | 6.40 |
 
-The stretch rows of error within 1 dB are met except error_200mv_stretch at the
-slow corner and -40 C (+1.19 dB). The rows model_agreement and logic_* have no
-bench yet and stand in signoff/pending with every part not built.
+The drawn core has no DRC error and matches its schematic in LVS. The
+project's kit-rule script measures every N+ area outside a well within 6.58 um
+of a substrate tie (LU.b, 20 um) and finds no wide-line spacing error. The
+stretch rows of error within 1 dB are met except error_200mv_stretch at the
+slow corner and -40 C (+1.19 dB). The rows still open, amplifier_stability_hold
+and mismatch_temp_offset, and the rows model_agreement and logic_*, which have
+no bench yet, stand in signoff/pending with every part not built.
 
-Across the 30 mismatch samples of the same run, the untrimmed offset at the
-squarer output is 0.93 mV one sigma, the chosen offset codes span 230 to 292,
-the DAC steps either side of the chosen code span 1.60 to 1.90 mV at vout
-(1.75 mV nominal), and the trimmed 100 mV-peak error spans -0.08 to +0.07 dB.
-The DAC current times a 30 kOhm rppd, printed by the startup deck, is 225 mV
-at tt, 251 mV at slow and 183 mV at fast.
+Two records outside CI are in doc/records. The mismatch-over-temperature
+record (commit 04096c3, 30 samples at each corner) keeps every error within
+-1.46 to +1.27 dB, and 25 of its 180 offset ratios are over 0.5, up to 0.97 at
+fast and 85 C. The crossings record (commit 04096c3) lists the blocks that miss
+a limit at the crossings of the specification's ranges.
 
 ## 4 Set-up
 
