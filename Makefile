@@ -89,3 +89,25 @@ CROSSINGS_JOBS    ?= 3
 
 crossings:
 	$(PYTHON) tools/crossings.py -j $(CROSSINGS_JOBS) --made-by "make crossings CROSSINGS_JOBS=$(CROSSINGS_JOBS)"
+
+# ------------------------------------------------------------------------------
+# Datasheet plots
+# ------------------------------------------------------------------------------
+# PLOT_SPEC is the spec folder of a finished `signoff run signoff/rmsdet.toml`,
+# and PLOT_LABEL names that run under each plot.
+PLOT_VENV  := build/venv-plots
+PLOT_SPEC  ?= build/signoff/rmsdet/spec
+PLOT_LABEL ?= signoff run signoff/rmsdet.toml in this work tree
+LAW_TABLE  ?=
+LAW_LABEL  ?= make law-sweep in this work tree
+
+.PHONY: plots
+
+$(PLOT_VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install -q --no-cache-dir -e ".[plots]"
+	touch $@
+
+plots: $(PLOT_VENV)/installed
+	$(PLOT_VENV)/bin/python tools/plot_datasheet.py --spec $(PLOT_SPEC) --label "$(PLOT_LABEL)" \
+	  $(if $(LAW_TABLE),--law $(LAW_TABLE) --law-label "$(LAW_LABEL)")
