@@ -9,23 +9,33 @@ CELLS     := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 PYTHON    ?= python3
 BUILD     := build/ctrl
 
-.PHONY: all ctrl test signoff clean mismatch-temperature crossings
+.PHONY: all ctrl test signoff clean mismatch-temperature crossings logic flow
 
 all: ctrl layout
 
 # ------------------------------------------------------------------------------
 # Control logic
 # ------------------------------------------------------------------------------
-ctrl: $(BUILD)/rmsdet_ctrl.spice
+ctrl: $(BUILD)/rmsdet_ctrl.spice $(BUILD)/rmsdet_ctrl.v
 
 $(BUILD)/rmsdet_ctrl.json: rtl/rmsdet_ctrl.sv
 	mkdir -p $(BUILD)
 	TMPDIR=/tmp yosys -q -l $(BUILD)/yosys.log -p "read_slang $<; synth -top rmsdet_ctrl -flatten; \
-	  abc -liberty $(LIBERTY); opt_clean; stat -liberty $(LIBERTY); write_json $@"
+	  abc -liberty $(LIBERTY); opt_clean; stat -liberty $(LIBERTY); write_json $@; write_verilog -noattr $(BUILD)/rmsdet_ctrl.v"
+
+$(BUILD)/rmsdet_ctrl.v: $(BUILD)/rmsdet_ctrl.json
 
 $(BUILD)/rmsdet_ctrl.spice: $(BUILD)/rmsdet_ctrl.json tools/netlist_spice.py
 	$(PYTHON) tools/netlist_spice.py $< rmsdet_ctrl $(CELLS) > $@.tmp
 	mv $@.tmp $@
+
+# Icarus testbench and reset test, RTL and netlist
+logic: ctrl
+	$(PYTHON) -m benches.logic
+
+# Stock OpenROAD flow in build/flow, one core
+flow:
+	$(PYTHON) tools/flow.py
 
 clean:
 	rm -rf build
