@@ -21,9 +21,10 @@ ctrl: $(BUILD)/rmsdet_ctrl.spice $(BUILD)/rmsdet_ctrl.v
 $(BUILD)/rmsdet_ctrl.json: rtl/rmsdet_ctrl.sv
 	mkdir -p $(BUILD)
 	TMPDIR=/tmp yosys -q -l $(BUILD)/yosys.log -p "read_slang $<; synth -top rmsdet_ctrl -flatten; \
-	  abc -liberty $(LIBERTY); opt_clean; stat -liberty $(LIBERTY); write_json $@; write_verilog -noattr $(BUILD)/rmsdet_ctrl.v"
+	  abc -liberty $(LIBERTY); opt_clean; stat -liberty $(LIBERTY); write_json $@"
 
 $(BUILD)/rmsdet_ctrl.v: $(BUILD)/rmsdet_ctrl.json
+	TMPDIR=/tmp yosys -q -p "read_json $<; write_verilog -noattr $@"
 
 $(BUILD)/rmsdet_ctrl.spice: $(BUILD)/rmsdet_ctrl.json tools/netlist_spice.py
 	$(PYTHON) tools/netlist_spice.py $< rmsdet_ctrl $(CELLS) > $@.tmp
