@@ -9,9 +9,9 @@ CELLS     := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 PYTHON    ?= python3
 BUILD     := build/ctrl
 
-.PHONY: all ctrl test signoff clean mismatch-temperature crossings
+.PHONY: all ctrl model test signoff clean mismatch-temperature crossings law-sweep
 
-all: ctrl layout
+all: ctrl layout model
 
 # ------------------------------------------------------------------------------
 # Control logic
@@ -29,6 +29,15 @@ $(BUILD)/rmsdet_ctrl.spice: $(BUILD)/rmsdet_ctrl.json tools/netlist_spice.py
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Verilog-A model
+# ------------------------------------------------------------------------------
+model: build/model/rmsdet.osdi
+
+build/model/rmsdet.osdi: model/rmsdet.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # ------------------------------------------------------------------------------
 # Core layout
@@ -89,3 +98,19 @@ CROSSINGS_JOBS    ?= 3
 
 crossings:
 	$(PYTHON) tools/crossings.py -j $(CROSSINGS_JOBS) --made-by "make crossings CROSSINGS_JOBS=$(CROSSINGS_JOBS)"
+
+# The law sweep reruns the model bench at each corner with MODEL_LAW_SWEEP set,
+# which adds the model's sweep and the transistor points to its runs.
+LAW_CORNERS ?= tt,slow,fast
+LAW_JOBS    ?= 2
+LAW_OUT     := $(RECORDS)/law_sweep
+LAW_RUN     := signoff sim signoff/rmsdet.toml model --corner $(LAW_CORNERS) -j $(LAW_JOBS) --out $(LAW_OUT)
+
+law-sweep: ctrl layout model
+	mkdir -p $(RECORDS)
+	{ git rev-parse HEAD; git status --porcelain; } > $(LAW_OUT).git
+	status=0; MODEL_LAW_SWEEP=1 $(LAW_RUN) || status=$$?; \
+	$(PYTHON) tools/record_law_sweep.py --run $(LAW_OUT) --stamp $(LAW_OUT).git --corners $(LAW_CORNERS) \
+	  --make "make law-sweep LAW_CORNERS=$(LAW_CORNERS) LAW_JOBS=$(LAW_JOBS)" \
+	  --output doc/records/law_sweep.rst || status=1; \
+	exit $$status

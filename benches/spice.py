@@ -50,6 +50,7 @@ class Detector:
         self.vcm = float(re.search(r"^\.param\s+vcm\s*=\s*([-+0-9.eE]+)", self.header, re.M).group(1))
         self.runs = 0
         self.top_override = None
+        self.extra_osdi = []
         self.tag = ""
 
     def _copy(self, tag):
@@ -71,6 +72,14 @@ class Detector:
             raise SimulationError(f"the netlist holds {self.netlist.count(old)} copies of {old!r}, not one")
         other = self._copy(tag)
         other.netlist = self.netlist.replace(old, new)
+        return other
+
+    def behavioural(self, tag, top, osdi):
+        """A copy that simulates top, a behavioural rmsdet, in place of the cells."""
+        other = self._copy(tag)
+        other.netlist = ""
+        other.top_override = top
+        other.extra_osdi = [Path(osdi)]
         return other
 
     def top_level(self):
@@ -124,7 +133,8 @@ class Detector:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(
             "set ngbehavior=hsa\nset num_threads=1\n"
-            + "".join(f"osdi '{PDK / 'libs.tech/ngspice/osdi' / osdi}'\n" for osdi in OSDI))
+            + "".join(f"osdi '{PDK / 'libs.tech/ngspice/osdi' / osdi}'\n" for osdi in OSDI)
+            + "".join(f"osdi '{osdi}'\n" for osdi in self.extra_osdi))
         log = self._ngspice(folder, deck)
         if OPERATING_POINT_FAILED.search(log):
             # The power-down state leaves nodes held only by leakage, and the
