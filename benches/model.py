@@ -25,6 +25,7 @@ UPPER_LEVEL = TRIM_LEVEL_V * math.sqrt(2)
 STEP_AT = 0.2e-6
 STEP_STOP = 4.6e-6
 STEP_TIME_STEP = 2e-9
+SETTLED = 0.02           # largest unsettled share at the end of the step run
 
 # Law sweep, 20 to 200 mV peak in 1 dB steps, with transistor points beside it
 SWEEP = "MODEL_LAW_SWEEP"
@@ -104,6 +105,8 @@ def settling(time, reading, start, initial, final):
         raise measure.MeasureError("the step does not move the reading")
     times, values = measure.window(time, reading, start, time[-1])
     share = [(final - value) / (final - initial) for value in values]
+    if abs(share[-1]) > SETTLED:
+        raise measure.MeasureError(f"the step response ends {share[-1]:.1%} short of its final reading")
     area = moment = 0.0
     for t0, t1, e0, e1 in zip(times, times[1:], share, share[1:]):
         area += (t1 - t0) * (e0 + e1) / 2

@@ -58,10 +58,16 @@ def test_a_step_that_does_not_move_fails():
         settling(time, value, START, 0.1, 0.1)
 
 
-def test_a_reading_that_moves_away_fails():
+def test_swapped_ends_fail():
     time, value = two_poles(0.45e-6, 0)
     with pytest.raises(MeasureError):
-        settling(time, value, START, 0.21, 0.41)
+        settling(time, value, START, 0.21, 0.01)
+
+
+def test_a_step_that_has_not_settled_fails():
+    time, value = two_poles(3e-6, 0)
+    with pytest.raises(MeasureError):
+        settling(time, value, START, 0.01, 0.21)
 
 
 def test_garbled_waveform_fails():
