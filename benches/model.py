@@ -214,7 +214,7 @@ def tone_mean(detector, amplitude, gain, offset, temp, name):
 
 
 def law_sweep(detector, model, fitted, temp):
-    """Model readings from 20 to 200 mV peak, and transistor readings at a few."""
+    """Model readings from 20 to 200 mV peak, and both readings at a few levels."""
     gain, offset = fitted["gain_code"], fitted["offset_code"]
     rows = []
     for step in SWEEP_DB:
@@ -222,12 +222,11 @@ def law_sweep(detector, model, fitted, temp):
         rows.append({"amplitude": amplitude,
                      "model": tone_mean(model, amplitude, gain, offset, temp, f"law_{step:02d}db")})
     for amplitude in SWEEP_TRANSISTORS:
-        row = min(rows, key=lambda row: abs(row["amplitude"] - amplitude))
-        if abs(row["amplitude"] - amplitude) > 1e-6:
-            raise ValueError(f"{amplitude} V is not on the 1 dB grid")
-        row["transistors"] = tone_mean(detector, amplitude, gain, offset, temp,
-                                       f"law_transistors_{amplitude * 1e3:.0f}mv")
-    return rows
+        name = f"{amplitude * 1e3:.0f}mv"
+        rows.append({"amplitude": amplitude,
+                     "model": tone_mean(model, amplitude, gain, offset, temp, f"law_{name}"),
+                     "transistors": tone_mean(detector, amplitude, gain, offset, temp, f"law_transistors_{name}")})
+    return sorted(rows, key=lambda row: (row["amplitude"], "transistors" in row))
 
 
 # -----------------------------------------------------------------------------
