@@ -94,21 +94,30 @@ def main():
         + (" with uncommitted changes." if status else "."),
         "At each corner the Verilog-A model is fitted to the transistor detector, then swept from 20 to "
         "200 mV peak at 10 MHz in 1 dB steps. The transistor detector is read at 20, 40, 100 and "
-        "200 mV peak beside it. Every reading is the mean of vout - vzero from 4.2 to 4.7 us.",
+        "200 mV peak beside it. Every reading is the mean of vout - vzero from 4.2 to 4.7 us, with the "
+        "zero-input reading of the trimmed part left in.",
         "",
         "2 Results",
         "---------",
         "",
     ]
-    missing = []
+    missing, sections, worst = [], [], []
     for number, name in enumerate(args.corners.split(","), start=1):
         path = args.run / "spec" / "model" / name / "law_sweep.json"
         if not path.exists():
             missing.append(name)
-            lines += [f"2.{number} Corner {name}", "-" * len(f"2.{number} Corner {name}"), "",
-                      f"The run at this corner wrote no sweep ({path.name} is missing).", ""]
+            sections += [f"2.{number} Corner {name}", "-" * len(f"2.{number} Corner {name}"), "",
+                         f"The run at this corner wrote no sweep ({path.name} is missing).", ""]
             continue
-        lines += corner_section(number, name, json.loads(path.read_text()))
+        data = json.loads(path.read_text())
+        sections += corner_section(number, name, data)
+        for row in data["rows"]:
+            if row.get("transistors"):
+                worst.append([name, f"{row['amplitude'] * 1e3:.0f}",
+                              f"{10 * math.log10(row['model'] / row['transistors']):+.3f}"])
+    lines += ["The model against the transistors at each transistor level is summarised below.", ""]
+    lines += table(["Corner", "Peak (mV)", "Model - transistors (dB)"], worst)
+    lines += [""] + sections
     args.output.write_text("\n".join(lines))
     if missing:
         print(f"no sweep at {', '.join(missing)}", file=sys.stderr)
