@@ -4,7 +4,6 @@
 """Datasheet plots from a sign-off run folder and the law-sweep table."""
 
 import argparse
-import csv
 import pathlib
 import re
 import sys
@@ -109,31 +108,49 @@ def plot_error(spec, label, output):
 # Law
 # -----------------------------------------------------------------------------
 
-def plot_law(table, label, output):
-    """Law from a CSV of corner, source, amplitude_mv, reading_mv."""
-    if not table.is_file():
-        raise SystemExit(f"missing law table {table}")
-    series = {}
-    with table.open() as handle:
-        for row in csv.DictReader(handle):
-            key = (row["corner"], row["source"])
-            series.setdefault(key, []).append((float(row["amplitude_mv"]), float(row["reading_mv"])))
-    if not series:
-        raise SystemExit(f"empty law table {table}")
+def law_table(record):
+    """Model and transistor errors by corner, from the law-sweep record."""
+    if not record.is_file():
+        raise SystemExit(f"missing law-sweep record {record}")
+    series, corner = {}, None
+    for line in record.read_text().splitlines():
+        heading = re.fullmatch(r"2\.\d+ Corner (\w+)", line.strip())
+        if heading:
+            corner = heading[1]
+            series[corner] = {"model": [], "transistors": []}
+            continue
+        fields = line.split()
+        if corner is None or not fields or not re.fullmatch(r"\d+\.\d+", fields[0]):
+            continue
+        if len(fields) not in (3, 6):
+            raise SystemExit(f"unparsed law-sweep line: {line!r}")
+        peak = float(fields[0])
+        series[corner]["model"].append((peak, float(fields[2])))
+        if len(fields) == 6:
+            series[corner]["transistors"].append((peak, float(fields[4])))
+    if not series or not all(part["model"] and part["transistors"] for part in series.values()):
+        raise SystemExit(f"no complete corner in {record}")
+    return series
+
+
+def plot_law(record, label, output):
     fig, ax = plt.subplots(figsize=FIGURE_SIZE)
-    for (corner, source), points in sorted(series.items()):
-        points.sort()
-        style = "-" if source == "model" else "o"
-        ax.plot([p[0] for p in points], [p[1] for p in points], style, label=f"{corner}, {source}", markersize=4)
-    ideal = [20 + i for i in range(181)]
-    ax.plot(ideal, [20.0 * (a * 1e-3) ** 2 / 2 * 1e3 for a in ideal], ":", color="0.4", label="K = 20 V/V^2")
+    for corner, part in law_table(record).items():
+        model = sorted(set(part["model"]))
+        line, = ax.plot([p[0] for p in model], [p[1] for p in model], "-", label=f"{corner}, model")
+        points = part["transistors"]
+        ax.plot([p[0] for p in points], [p[1] for p in points], "o", color=line.get_color(),
+                label=f"{corner}, transistors", markersize=5)
+    ax.axhspan(-2, 2, color="0.93")
     ax.set_xscale("log")
-    ax.set_yscale("log")
+    ax.set_xticks([20, 40, 100, 200], ["20", "40", "100", "200"])
+    ax.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    ax.set_ylim(-1.0, 1.5)
     ax.set_xlabel("input (mV peak, 10 MHz)")
-    ax.set_ylabel("reading vout - vzero (mV)")
-    ax.set_title("Law")
-    ax.legend(fontsize=7, ncol=2)
-    ax.grid(alpha=0.3, which="both")
+    ax.set_ylabel("reading against 20 V/V^2 x mean square (dB)")
+    ax.set_title("Law of the trimmed part, zero-input reading included")
+    ax.legend(fontsize=7, ncol=3)
+    ax.grid(alpha=0.3)
     footnote(fig, label)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(output, dpi=100)
@@ -143,7 +160,7 @@ def plot_law(table, label, output):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--spec", type=pathlib.Path, help="build/signoff/rmsdet/spec of a signoff run")
-    parser.add_argument("--law", type=pathlib.Path, help="law-sweep CSV")
+    parser.add_argument("--law", type=pathlib.Path, help="law-sweep record (doc/records/law_sweep.rst)")
     parser.add_argument("--label", required=True, help="the run, printed under each plot")
     parser.add_argument("--law-label", help="the law sweep's run, printed under the law plot")
     parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path("doc/plots"))
