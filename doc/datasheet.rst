@@ -1,0 +1,360 @@
+=======================
+rmsdet datasheet
+=======================
+
+1 Design
+========
+
+rmsdet is a true-power detector hard macro on IHP SG13G2 for the IF automatic
+gain control of a burst-mode receiver. It reads 40 to 200 mV peak differential
+at 10 to 100 MHz as a DC voltage proportional to the mean square of the input,
+within 2 dB after one production trim at 27 C, and it wakes from power-down
+within 5 us.
+
+A source-coupled sg13_lv_nmos pair on a tail squares the input at its common
+source node (vs_sig). A replica pair on a matched tail, with its gates at the
+sensed input common mode, gives the same node at zero input (vs_rep), so
+common mode, tail current and threshold cancel between the two. A resistive
+difference amplifier on a two-stage Miller op-amp amplifies vs_sig - vs_rep
+by about 26 and averages it with a 0.45 us time constant. A binary-weighted
+current DAC nulls the offset, and a 4-bit rppd tap sets the gain. The reading
+is vout - vzero, so the absolute level of vzero (vdd/4) drops out.
+
+After en rises, the op-amp follows vzero while its bias comes up, so that the
+averaging capacitor starts from its zero-reading state. Its inputs then return
+to the network, and the reading rises with the averaging time constant.
+
+The block diagram below shows the signal path.
+
+::
+
+    inp --+----------------> signal pair - vs_sig --+          +-----------+
+          |                  (tail)                 +-> R1 --->|           |
+          +- cm sense -> replica pair - vs_rep -----+  taps    | op-amp    +--+--> vout
+    inn --+                  (tail)                    R2||C2 <+ (Miller)  |  |
+                               ^                         ^     +-----------+  |
+            bias reference ----+---- mirror tree --> offset DAC          vzero (divider)
+            en, gain[3:0], ofs[8:0] --> rmsdet_ctrl --> tap select, DAC bits, enables
+
+2 Pins
+======
+
+The macro has the following pins. The digital inputs are static CMOS levels.
+
+============  =========  =========================================================
+Pin           Direction  Description
+============  =========  =========================================================
+vdd, vss      supply     1.08 to 1.32 V
+inp, inn      input      DC-coupled, common mode 0.65 to 0.75 V, up to 200 mV peak
+                         differential
+en            input      high enables; low powers down and pulls vout and vzero to
+                         vss
+gain[3:0]     input      gain tap, 8 nominal, steps of 1.030 in ratio
+ofs[8:0]      input      offset code, offset binary, 256 nominal, about 1.75 mV at
+                         vout a code
+vout          output     vzero plus the reading, rated load 2 pF parallel to
+                         100 kOhm
+vzero         output     zero-power level, vdd/4, rated load 1 pF
+============  =========  =========================================================
+
+3 Operating conditions
+======================
+
+The detector is specified over the following conditions. Signoff runs each
+row at three corners, which the table of section 5 names.
+
+=========================  =====================================================
+Condition                  Range
+=========================  =====================================================
+Supply                     1.08 to 1.32 V
+Junction temperature       -40 to 85 C
+Input common mode          0.65 to 0.75 V
+Input                      20 to 200 mV peak differential, 10 to 100 MHz
+Corners                    tt: 1.20 V, 27 C, vcm 0.70 V; slow: ss devices, wcs
+                           passives, 1.08 V, -40 C, vcm 0.65 V; fast: ff devices,
+                           bcs passives, 1.32 V, 85 C, vcm 0.75 V
+=========================  =====================================================
+
+4 Trim procedure
+================
+
+Each part is trimmed once at 27 C by the Python package rmsdet_trim, which
+applies DC differential levels and reads vout - vzero:
+
+1. The offset is stepped out of any clip in 32-code steps and nulled at gain
+   code 8 from two readings that measure the DAC step.
+2. The gain code comes from the mean of the slopes at +100 and -100 mV, which
+   sets K nearest 20 V/V^2 in ratio, and it is confirmed by a measurement.
+3. The offset is nulled again at that gain code, and the five codes around the
+   null are searched for the smallest zero-input reading.
+
+The procedure refuses a part whose readings are missing, not finite or
+clipped, or whose DAC step is too small. Across 30 mismatch samples at tt it
+takes 8 to 13 readings.
+
+5 Electrical characteristics
+============================
+
+Every figure below is from the CI run of commit f1e2b7e (`bash .ci/run` on a
+clean clone with an empty environment, which runs
+`signoff run signoff/rmsdet.toml` and `signoff run signoff/rmsdet_core.toml`). The detector rows simulate the drawn
+core from its capacitance extraction and the other blocks from their
+schematics with estimated wire loads. The error rows are read at -40 and 85 C
+after the 27 C trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 26 10 18 20
+
+   * - Parameter
+     - Condition
+     - Limit
+     - Figures (tt / slow / fast)
+     - Source
+   * - Error at 100 mV peak
+     - 10 MHz, trimmed, corner temperature
+     - +/-2 dB
+     - -0.01 / +0.89 / -0.57 dB
+     - extracted core
+   * - Error at 40 mV peak
+     - 10 MHz, -40 / 85 C
+     - +/-2 dB
+     - +0.84, -0.40 / +0.93, -0.39 / +0.78, -0.31 dB
+     - extracted core
+   * - Error at 89 mV peak
+     - 10 MHz, -40 / 85 C
+     - +/-2 dB
+     - +0.79, -0.61 / +0.88, -0.61 / +0.71, -0.56 dB
+     - extracted core
+   * - Error at 200 mV peak
+     - 10 MHz, -40 / 85 C
+     - +/-2 dB
+     - +0.85, -0.64 / +1.19, -0.60 / +0.77, -0.60 dB
+     - extracted core
+   * - Two equal tones against one
+     - same mean square, 10 MHz
+     - +/-0.5 dB
+     - +0.008 / +0.016 / -0.001 dB
+     - extracted core
+   * - Frequency response
+     - 100 MHz against 10 MHz, 100 mV peak
+     - +/-1 dB
+     - -0.005 / -0.006 / -0.004 dB
+     - extracted core
+   * - Ripple at vout
+     - 10 MHz, 100 mV peak
+     - 0.3 dB (stretch)
+     - 0.066 / 0.097 / 0.034 dB
+     - extracted core
+   * - Wake to within 0.5 dB
+     - 40 mV peak, nominal and two 3 mV offset parts, -40 / 85 C
+     - 5 us
+     - 2.12, 2.08 / 2.52, 2.38 / 1.78, 1.84 us
+     - extracted core
+   * - Wake to within 0.5 dB
+     - 200 mV peak, same parts, -40 / 85 C
+     - 5 us
+     - 1.72, 2.08 / 2.57, 2.43 / 1.47, 1.88 us
+     - extracted core
+   * - Reference start-up
+     - latest of reference, op-amp tail and DAC MSB, from en
+     - 1 us
+     - 0.77 / 0.74 / 0.84 us
+     - extracted core
+   * - Active power
+     - tt, zero input
+     - 0.6 mW
+     - 0.275 mW
+     - extracted core
+   * - Power-down current
+     - en low, inputs at vcm
+     - 1 uA
+     - 0.010 / 0.0006 / 0.46 uA
+     - extracted core
+   * - Amplifier phase margin
+     - detector loop, rated load
+     - 60 deg
+     - 88 / 79 / 110 deg
+     - extracted core
+   * - Trimmed offset
+     - 30 mismatch samples, 27 C, zero reading over 20 mV-peak reading
+     - 0.5
+     - 0.22 (worst, tt)
+     - extracted core
+   * - Untrimmed offset
+     - 30 mismatch samples, squarer output, 3 sigma
+     - none
+     - 2.16 mV (tt)
+     - extracted core
+   * - Squarer output
+     - vs_sig - vs_rep at 100 mV DC, core alone
+     - 5 to 11 mV
+     - 7.62 / 9.48 / 6.40 mV
+     - extracted core
+   * - Output noise
+     - vout - vzero, 1 Hz to 10 MHz, zero input, nominal codes
+     - 1 mV rms
+     - 0.708 / 0.628 / 0.751 mV rms
+     - extracted core, .noise
+   * - Model against transistors
+     - 100 mV peak, 10 MHz, same codes
+     - +/-0.5 dB
+     - -0.009 / -0.071 / -0.009 dB
+     - model and extracted core
+   * - Gain K at gain code 8
+     - 27 C, DC levels of the trim
+     - 16 to 25 V/V^2
+     - 19.91 / 19.55 / 20.37 V/V^2
+     - extracted core
+   * - Logic function and reset
+     - every gain code, all 512 offset codes, en both ways; 51 reset cases
+     - 0 failures, 0 unknown outputs
+     - 0, 0
+     - RTL and synthesised netlist in Icarus
+   * - Logic timing and routing
+     - OpenROAD flow, 100 ns virtual clock, 5 % derate
+     - slack 0 ns or more, 0 violations
+     - 40.34 ns slow, 40.14 ns fast, 0 violations
+     - routed logic, extracted parasitics
+
+Two project rows are still open and stand in signoff/pending. The follower
+loop that holds the op-amp during its wake has 40 / 44 / 30 deg of phase margin
+against 60 deg, and the trimmed offset over temperature reaches 0.57 of the
+20 mV-peak reading at tt and 85 C in the eight CI samples against 0.5. The
+rows of this table without a project mark are the specification's.
+
+6 Law
+=====
+
+The reading follows K times the mean square of the input, with a small
+quartic departure toward 200 mV peak. The plot shows the trimmed part's
+reading against 20 V/V^2 times the mean square, with its zero-input reading
+left in, from the Verilog-A model fitted at each corner (lines) and from the
+transistors with the extracted core (points). It comes from the law-sweep
+record, made by `make law-sweep` on commit e28a143. The model stays within
+0.04 dB of the transistors at tt and fast and within 0.27 dB at slow, where
+the DC-fitted compression overshoots toward 200 mV.
+
+.. image:: plots/rmsdet_law.png
+
+7 Error against amplitude and temperature
+=========================================
+
+The error after the 27 C trim stays within +/-1.2 dB at every corner and at
+both ends of the temperature range. It is positive at -40 C and negative at
+85 C at every corner and amplitude, so it follows the gain's drift with
+temperature more than the law's shape.
+
+.. image:: plots/rmsdet_error.png
+
+Over 30 mismatch samples at each corner, trimmed at 27 C and read at -40 and
+85 C, the error stays within -1.46 to +1.27 dB. The zero-input reading then
+drifts by 2.1 to 2.6 mV (one sigma, -40 to 85 C), and 25 of the 180 offset
+ratios exceed 0.5 (`make mismatch-temperature` on commit 04096c3, recorded in
+the mismatch-over-temperature record).
+
+8 Wake
+======
+
+The reading settles with the averaging time constant once the op-amp leaves
+its hold, about 0.35 us after en. The plot shows the nominal part at the slow
+corner, whose wake is the longest.
+
+.. image:: plots/rmsdet_wake_slow.png
+
+9 Frequency response
+====================
+
+The squarer and the averaging network have no pole near the input band, so
+the reading at 100 MHz matches the reading at 10 MHz within 0.006 dB at every
+corner (section 5). Both runs use the same window, which starts after seven
+of the slowest averaging time constants.
+
+10 Noise
+========
+
+The output noise of vout - vzero from 1 Hz to 10 MHz is 0.708 mV rms at tt,
+0.628 mV at slow and 0.751 mV at fast, against 1 mV, a quarter of the
+20 mV-peak reading. The figure comes from .noise of the whole detector at its
+operating point, with zero input, nominal codes and the rated load (noise
+bench, CI run of commit f1e2b7e). The detector is not clocked, so .noise
+covers it. The rppd resistors make their thermal noise in .noise, which a
+test of one resistor against 4kTR shows.
+
+The contributions at tt are listed below, each the rms over the band.
+
+==========================================  ============
+Source                                      uV rms
+==========================================  ============
+Squarer core                                344
+Op-amp, mirror and sinks                    324
+Op-amp input pair                           304
+Common-mode sense, 50 kOhm                  281
+Ladders R1, taps and R2                     249
+Ripple section                              160
+Other network parts                         118
+Flicker, all sources                        465
+White, all sources                          535
+==========================================  ============
+
+11 Power
+========
+
+The detector draws 0.275 mW at tt from 1.20 V with zero input. In power-down
+it draws 0.010 uA at tt and 0.46 uA at fast, 85 C and 1.32 V.
+
+12 Drawn core
+=============
+
+The core (both pairs, the tails, the mirror diode, the header and the clamp)
+is drawn from the kit's PCells by layout/rmsdet_core.py. The pair fingers form
+one common-centroid array and the tails with the mirror diode a second, with
+dummies at the array ends and a substrate ring. It covers 1863 um2, has no DRC
+error, and matches its schematic in LVS (`signoff run signoff/rmsdet_core.toml`,
+CI run of commit f1e2b7e). The project's kit-rule script finds every N+ area
+outside a well within 6.58 um of a substrate tie (LU.b allows 20 um), and no
+wide-line spacing error.
+
+.. image:: plots/rmsdet_core_layout.png
+
+13 Model
+========
+
+The Verilog-A model (model/rmsdet.va, compiled by OpenVAF) has the pins of
+the macro and reads like its equations. With vd = V(inp, inn), gain code g
+and offset code o, the reading target is
+
+::
+
+    K(g) (vd^2 (1 + compression vd^2) + 2 pair_offset vd) + zero + offset_step (o - offset_ref)
+    K(g) = k gain_ratio^(g - gain_ref)
+
+and it passes through the averaging pole tau and the amplifier pole tau2.
+vzero is vzero_ratio times the supply, and en low pulls both outputs to vss.
+The model bench fits every parameter to the transistors at its corner, after
+the 27 C trim, and compares the two on a 100 mV-peak tone at 10 MHz. The
+model has no temperature or supply dependence of its own and does not model
+the wake from power-down.
+
+The parameters fitted at each corner in the CI run of commit f1e2b7e are
+listed below. The slow corner is fitted at -40 C and fast at 85 C.
+
+==============================  ========  ========  ========
+Parameter                       tt        slow      fast
+==============================  ========  ========  ========
+Trimmed codes, gain / offset    8 / 255   9 / 255   7 / 255
+k at gain code 8 (V/V^2)        19.91     19.55     20.37
+K at the trimmed code (V/V^2)   19.75     22.83     17.31
+gain_ratio                      1.0303    1.0306    1.0298
+zero (mV)                       +0.62     +0.41     +1.06
+offset_step (mV a code)         1.740     1.920     1.418
+compression (1/V^2)             0.83      7.71      0.39
+pair_offset (mV)                0.00      0.00      0.00
+tau (us)                        0.634     0.693     0.601
+tau2 (us)                       0.024     0.021     0.031
+vzero_ratio                     0.2489    0.2487    0.2491
+Model against transistors (dB)  -0.009    -0.071    -0.009
+==============================  ========  ========  ========
+
+A planted circuit fault with both R2 resistors drawn twice as wide moves k
+outside 16 to 25 V/V^2, so the project row model_k catches it in CI.

@@ -61,15 +61,18 @@ The top cell has the following ports; digital inputs are static CMOS levels.
 ## 3 Results
 
 The figures below come from `signoff run signoff/rmsdet.toml` and
-`signoff run signoff/rmsdet_core.toml` in the CI run of commit 27e9a35 on a
-clean clone (`bash .ci/run`, 26.5 minutes on 8 cores). The detector rows
-simulate the drawn core from its layout with capacitance extracted, and every
-other block from its schematic with estimated wire loads (signoff labels such
-a row "schematic", because not every block is drawn). The core_squarer row
-simulates the extracted core alone. Corners are tt (1.20 V, 27 C, vcm 0.70 V),
-slow (ss, wcs passives, 1.08 V, -40 C, vcm 0.65 V) and fast (ff, bcs passives,
-1.32 V, 85 C, vcm 0.75 V). The error, wake and mismatch-over-temperature rows
-run at -40 and 85 C at each corner after the 27 C trim.
+`signoff run signoff/rmsdet_core.toml` in the CI run of commit f1e2b7e on a
+clean clone with an empty environment (`bash .ci/run`, 33.2 minutes on 8
+cores, above the 30-minute aim). The detector rows simulate the drawn core from
+its layout with capacitance extracted, and every other block from its
+schematic with estimated wire loads (signoff labels such a row "schematic",
+because not every block is drawn). The core_squarer row simulates the
+extracted core alone. The logic rows simulate the RTL and the synthesised
+netlist in Icarus and time the routed logic. Corners are tt (1.20 V, 27 C,
+vcm 0.70 V), slow (ss, wcs passives, 1.08 V, -40 C, vcm 0.65 V) and fast (ff,
+bcs passives, 1.32 V, 85 C, vcm 0.75 V). The error, wake and
+mismatch-over-temperature rows run at -40 and 85 C at each corner after the
+27 C trim.
 
 | Row | Source | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -95,14 +98,21 @@ run at -40 and 85 C at each corner after the 27 C trim.
 | mismatch_temp_error, project row, 8 samples at -40 and 85 C (dB) | extracted core | -2 to 2 | -1.01 to +0.97 | | |
 | mismatch_temp_offset, project row, 8 samples at -40 and 85 C, open | extracted core | 0.5 | 0.57 | | |
 | core_squarer, vs_sig - vs_rep at 100 mV DC (mV) | extracted core | 5 to 11 | 7.62 | 9.48 | 6.40 |
+| output_noise, project row, 1 Hz to 10 MHz (mV rms) | extracted core | 1 | 0.708 | 0.628 | 0.751 |
+| model_agreement, 100 mV peak, 10 MHz (dB) | model against extracted core | -0.5 to 0.5 | -0.009 | -0.071 | -0.009 |
+| model_k, project row, K at gain code 8 (V/V^2) | extracted core | 16 to 25 | 19.91 | 19.55 | 20.37 |
+| logic_bench, failures | RTL and netlist | 0 | 0 | | |
+| logic_reset, unknown outputs | RTL and netlist | 0 | 0 | | |
+| logic_slack_slow, logic_slack_fast (ns) | routed logic | 0 or more | 40.34 slow, 40.14 fast | | |
+| logic_routing, violations | routed logic | 0 | 0 | | |
 
-The drawn core has no DRC error and matches its schematic in LVS. The
+The datasheet (doc/datasheet.rst) gives every figure with its condition and source. The drawn core has no DRC error and matches its schematic in LVS. The
 project's kit-rule script measures every N+ area outside a well within 6.58 um
 of a substrate tie (LU.b, 20 um) and finds no wide-line spacing error. The
 stretch rows of error within 1 dB are met except error_200mv_stretch at the
 slow corner and -40 C (+1.19 dB). The rows still open, amplifier_stability_hold
-and mismatch_temp_offset, and the rows model_agreement and logic_*, which have
-no bench yet, stand in signoff/pending with every part not built.
+and mismatch_temp_offset, stand in signoff/pending with the misses of the
+records below.
 
 Two records outside CI are in doc/records. The mismatch-over-temperature
 record (commit 04096c3, 30 samples at each corner) keeps every error within
@@ -113,7 +123,8 @@ a limit at the crossings of the specification's ranges.
 ## 4 Set-up
 
 The project needs the tools on this machine: ngspice with the kit's OSDI
-models, Yosys with read_slang, KLayout's Python module (in $PYTHON_EXE),
+models, OpenVAF, Yosys with read_slang, Icarus Verilog, OpenROAD with the
+OpenROAD flow scripts in $FLOW_HOME, KLayout's Python module (in $PYTHON_EXE),
 Python 3.11 and `signoff`, the project's tested sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed
 off; the rows and parts still open are listed in signoff/pending.
 
@@ -131,15 +142,22 @@ Pass the tests (trim package and bench measurements):
 it with the project's own script. signoff/rmsdet_core.toml signs the drawn
 core off on its own (DRC, LVS, extraction and a squarer row).
 
+`make model` compiles the Verilog-A model (model/rmsdet.va) into
+build/model/rmsdet.osdi. `make logic` runs the logic's self-checking testbench
+and reset test in Icarus, and `make flow` takes the logic through the kit's
+OpenROAD flow. `make plots` draws the datasheet's plots into doc/plots with
+matplotlib, which it installs into its own venv.
+
 `bash .ci/run` builds everything from source, runs the tests and the kit-rule
 script, runs `signoff run` on each configuration in signoff/ and prints
 signoff/pending.
 
-Two records are too long for CI and are made by make targets, which write
+Three records are too long for CI and are made by make targets, which write
 their results into doc/records/ whether the limits are met or not:
 `make mismatch-temperature` (30 mismatch samples trimmed at 27 C at each
-corner and read at -40 and 85 C) and `make crossings` (each block's bench at
-the crossings of the specification's ranges).
+corner and read at -40 and 85 C), `make crossings` (each block's bench at
+the crossings of the specification's ranges) and `make law-sweep` (the
+model's law from 20 to 200 mV peak at each corner, with transistor points).
 
 The block testbenches used in design are in benches/block/. Each includes a
 file header.spice from its run folder, which holds the corner's model
