@@ -7,8 +7,7 @@ import math
 import os
 
 from benches import measure
-from benches.common import (NOMINAL_GAIN, NOMINAL_OFFSET, TONE_FREQUENCY, TONE_START, TONE_STEP, TONE_STOP,
-                            TRIM_TEMP, figure, main, row_temp, tone_reading, trimmed)
+from benches.common import NOMINAL_GAIN, NOMINAL_OFFSET, TRIM_TEMP, figure, main, row_temp, tone_10mhz, trimmed
 from benches.spice import ROOT, SimulationError, read_wrdata
 from rmsdet_trim.trim import GAIN_CODES, TRIM_LEVEL_V, TrimError, nearest_gain_code
 
@@ -207,12 +206,6 @@ def model_detector(detector, parameters):
     return detector.behavioural("model", model_top(parameters), OSDI)
 
 
-def tone_mean(detector, amplitude, gain, offset, temp, name):
-    mean, _ = tone_reading(detector, [(amplitude, TONE_FREQUENCY)], gain, offset, temp,
-                           TONE_STOP, TONE_STEP, TONE_START, name=name)
-    return mean
-
-
 def law_sweep(detector, model, fitted, temp):
     """Model readings from 20 to 200 mV peak, and both readings at a few levels."""
     gain, offset = fitted["gain_code"], fitted["offset_code"]
@@ -220,12 +213,12 @@ def law_sweep(detector, model, fitted, temp):
     for step in SWEEP_DB:
         amplitude = SWEEP_LOW * 10 ** (step / 20)
         rows.append({"amplitude": amplitude,
-                     "model": tone_mean(model, amplitude, gain, offset, temp, f"law_{step:02d}db")})
+                     "model": tone_10mhz(model, amplitude, gain, offset, temp, f"law_{step:02d}db")})
     for amplitude in SWEEP_TRANSISTORS:
         name = f"{amplitude * 1e3:.0f}mv"
         rows.append({"amplitude": amplitude,
-                     "model": tone_mean(model, amplitude, gain, offset, temp, f"law_{name}"),
-                     "transistors": tone_mean(detector, amplitude, gain, offset, temp, f"law_transistors_{name}")})
+                     "model": tone_10mhz(model, amplitude, gain, offset, temp, f"law_{name}"),
+                     "transistors": tone_10mhz(detector, amplitude, gain, offset, temp, f"law_transistors_{name}")})
     return sorted(rows, key=lambda row: (row["amplitude"], "transistors" in row))
 
 
@@ -252,8 +245,8 @@ def bench(detector):
     # agreement at 100 mV peak
     model = model_detector(detector, parameters)
     gain, offset = fitted["gain_code"], fitted["offset_code"]
-    transistors = tone_mean(detector, AMPLITUDE, gain, offset, temp, "tone_transistors")
-    behavioural = tone_mean(model, AMPLITUDE, gain, offset, temp, "tone_model")
+    transistors = tone_10mhz(detector, AMPLITUDE, gain, offset, temp, "tone_transistors")
+    behavioural = tone_10mhz(model, AMPLITUDE, gain, offset, temp, "tone_model")
     figure("reading_mv", transistors * 1e3)
     figure("model_reading_mv", behavioural * 1e3)
     figure("error_db", measure.ratio_db(behavioural, transistors))
