@@ -71,12 +71,30 @@ xmc3  ref_loop    enb         vss         vss         sg13_lv_nmos w=1u    l=0.1
 xmc4  ptat_pbias  en          vdd         vdd         sg13_lv_pmos w=1u    l=0.13u
 xmc5  ptat_nbias  enb         vss         vss         sg13_lv_nmos w=1u    l=0.13u
 xmc6  amp_bias    enb         vss         vss         sg13_lv_nmos w=1u    l=0.13u
+xmc7  ov_replica  en          vdd         vdd         sg13_lv_pmos w=1u    l=0.13u
+xmc8  ov_gate     enb         vss         vss         sg13_lv_nmos w=1u    l=0.13u
 
 * ------------------------------------------------------------------------------
-* Core output, sourcing
+* Core output, overdrive generator
 * ------------------------------------------------------------------------------
+* The tails are set by overdrive, not by a copy of the reference. xmr, one
+* finger of a pair device, has its gate held one shift above the Vgs of the wide
+* diode xmw, which runs in weak inversion, so it runs at an overdrive set by the
+* shift whatever its threshold and mobility, and the tails copy its current.
+* The shift is a reference and PTAT mix times xrx, a ratio of rppd values. The
+* reference share brings the threshold's fall with temperature and the PTAT
+* share dilutes its process spread, so K at -40 and 85 C stays within about
+* 0.5 dB of 27 C at every process, where a plain copy of the reference gave
+* +0.8 and -0.6 dB.
 
-xmo1  icore       pbias       vdd         vdd         sg13_lv_pmos w=32u   l=2u     ng=8    $ 4x xmp1, no cascode at 0.43 V of headroom
+xov1  ov_gate     pbias       vdd         vdd         sg13_lv_pmos w=4u    l=2u     ng=1    $ 1.23 uA, reference share
+xov2  ov_gate     ptat_pbias  vdd         vdd         sg13_lv_pmos w=6u    l=2u     ng=3    $ 1.62 uA, PTAT share
+xrx   ov_gate     ov_diode    vss                     rppd         w=0.5u  l=22.4u  b=5     $ 70 kOhm, 200 mV of shift at tt
+xmw   ov_diode    ov_diode    vss         vss         sg13_lv_nmos w=100u  l=2u     ng=20   $ W/L 50 at 2.85 uA, weak inversion
+xmr   ov_replica  ov_gate     ov_source   vss         sg13_lv_nmos w=5u    l=2u              $ one 5u finger of a pair device, 10.4 uA at tt
+xms7  ov_source   en          vss         vss         sg13_lv_nmos w=2u    l=0.13u          $ blocks xmr leakage in power-down
+xmp7  ov_replica  ov_replica  vdd         vdd         sg13_lv_pmos w=16u   l=2u     ng=4
+xmo1  icore       ov_replica  vdd         vdd         sg13_lv_pmos w=16u   l=2u     ng=4    $ 1:1, 10.4 uA into the tail diode
 
 * ------------------------------------------------------------------------------
 * Op-amp output, sinking
