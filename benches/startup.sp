@@ -41,7 +41,7 @@ Xrtest     rtest   0       0      rppd w=0.5u l=58.80u
 .control
 save @n.xdut_a.xbias.xmo1.nsg13_lv_pmos[ids] @n.xdut_a.xamp.xmpt.nsg13_lv_pmos[ids] @n.xdut_a.xdac.xb8.nsg13_lv_pmos[ids]
 save @n.xdut_b.xbias.xmo1.nsg13_lv_pmos[ids] @n.xdut_b.xamp.xmpt.nsg13_lv_pmos[ids] @n.xdut_b.xdac.xb8.nsg13_lv_pmos[ids]
-save @n.xdut_a.xbias.xms6.nsg13_lv_nmos[ids]
+save @n.xdut_a.xbias.xms6.nsg13_lv_nmos[ids] v(xdut_a.hold) v(vdd_a)
 save i(vr)
 tran 2n 6u 0 2n
 
@@ -75,6 +75,10 @@ meas tran t_ref_b when err_ref_b=0.02 cross=last
 meas tran t_amp_b when err_amp_b=0.02 cross=last
 meas tran t_bit_b when err_bit_b=0.02 cross=last
 
+* Wake hold falling through half the supply, against the DAC bit settling
+let hold_frac = v(xdut_a.hold) / v(vdd_a)
+meas tran t_hold_a when hold_frac=0.5 fall=last
+
 * max(a, b) written out, since max() of ngspice takes one vector
 let ab_a  = (t_ref_a + t_amp_a + abs(t_ref_a - t_amp_a)) / 2
 let abc_a = (ab_a + t_bit_a + abs(ab_a - t_bit_a)) / 2
@@ -86,6 +90,8 @@ let time_us = (en_us + ramp_us + abs(en_us - ramp_us)) / 2
 let ref_us  = (t_ref_a - 1u) * 1e6
 let amp_us  = (t_amp_a - 1u) * 1e6
 let bit_us  = (t_bit_a - 1u) * 1e6
+let hold_us = (t_hold_a - 1u) * 1e6
+let bit_margin_us = hold_us - bit_us
 let iref_ua = iref_a_end * 1e6
 let iamp_ua = iamp_a_end * 1e6
 let ibit_ua = ibit_a_end * 1e6
@@ -95,6 +101,8 @@ let idac_rppd_mv = idac_a_end / (-i(vr)[0]) * 1e3
 echo "ref_us = $&ref_us"
 echo "amp_us = $&amp_us"
 echo "bit_us = $&bit_us"
+echo "hold_us = $&hold_us"
+echo "bit_margin_us = $&bit_margin_us"
 echo "en_us = $&en_us"
 echo "ramp_us = $&ramp_us"
 echo "time_us = $&time_us"

@@ -7,12 +7,20 @@
 * ------------------------------------------------------------------------------
 * DAC current mix
 * ------------------------------------------------------------------------------
-* idac, 30 uA, sums a reference share (0.5u/2u fingers, 10 in xmn1) and a PTAT
-* share (1u/2u fingers, 4 in xmn3). The ratio of the two sets the slope of idac times
-* an rppd over temperature, and the sum sets the idac level.
+* idac sums three shares: the reference (0.5u/2u fingers against xmn1), the
+* PTAT loop (1u/2u fingers against xmn3) and the overdrive generator (1u/2u
+* fingers against xnc, fed by one finger of xmp7). The correction that idac
+* makes at the squarer is idac times R1 + 1/(2 gm). The overdrive share falls
+* with temperature as the pair's gm does at every process, and the PTAT share
+* and the reference share, whose slope moves with the threshold, hold the rest
+* of the product level. The finger counts are the best of a search over the
+* crossings, 2.5 % at worst against the 2 % budget. No mix of the reference
+* and PTAT shares alone held the product within 4 % at both ends with the
+* overdrive-set tails (doc/failures/dac-correction-drift.md).
 
-.param dac_ref_fingers  = 100
-.param dac_ptat_fingers = 60
+.param dac_ref_fingers  = 45
+.param dac_ptat_fingers = 47
+.param dac_ov_fingers   = 24
 
 * ------------------------------------------------------------------------------
 * Reference
@@ -73,6 +81,7 @@ xmc5  ptat_nbias  enb         vss         vss         sg13_lv_nmos w=1u    l=0.1
 xmc6  amp_bias    enb         vss         vss         sg13_lv_nmos w=1u    l=0.13u
 xmc7  ov_replica  en          vdd         vdd         sg13_lv_pmos w=1u    l=0.13u
 xmc8  ov_gate     enb         vss         vss         sg13_lv_nmos w=1u    l=0.13u
+xmc9  ov_dac      enb         vss         vss         sg13_lv_nmos w=1u    l=0.13u
 
 * ------------------------------------------------------------------------------
 * Core output, overdrive generator
@@ -89,12 +98,14 @@ xmc8  ov_gate     enb         vss         vss         sg13_lv_nmos w=1u    l=0.1
 
 xov1  ov_gate     pbias       vdd         vdd         sg13_lv_pmos w=4u    l=2u     ng=1    $ 1.23 uA, reference share
 xov2  ov_gate     ptat_pbias  vdd         vdd         sg13_lv_pmos w=6u    l=2u     ng=3    $ 1.62 uA, PTAT share
-xrx   ov_gate     ov_diode    vss                     rppd         w=0.5u  l=22.4u  b=5     $ 70 kOhm, 200 mV of shift at tt
+xrx   ov_gate     ov_diode    vss                     rppd         w=0.5u  l=23u    b=5     $ 72 kOhm, 205 mV of shift at tt, steering at 200 mV with ff and -40 C
 xmw   ov_diode    ov_diode    vss         vss         sg13_lv_nmos w=100u  l=2u     ng=20   $ W/L 50 at 2.85 uA, weak inversion
 xmr   ov_replica  ov_gate     ov_source   vss         sg13_lv_nmos w=5u    l=2u              $ one 5u finger of a pair device, 10.4 uA at tt
 xms7  ov_source   en          vss         vss         sg13_lv_nmos w=2u    l=0.13u          $ blocks xmr leakage in power-down
 xmp7  ov_replica  ov_replica  vdd         vdd         sg13_lv_pmos w=16u   l=2u     ng=4
 xmo1  icore       ov_replica  vdd         vdd         sg13_lv_pmos w=16u   l=2u     ng=4    $ 1:1, 10.4 uA into the tail diode
+xoc   ov_dac      ov_replica  vdd         vdd         sg13_lv_pmos w=4u    l=2u              $ one xmp7 finger, 2.5 uA
+xnc   ov_dac      ov_dac      vss         vss         sg13_lv_nmos w=18u   l=2u     ng=18   $ weak inversion, as xmn3
 
 * ------------------------------------------------------------------------------
 * Op-amp output, sinking
@@ -116,6 +127,7 @@ xms5  iamp        en          amp_switch  vss         sg13_lv_nmos w=6u    l=0.1
 
 xmo3  dac_mirror  nbias       vss         vss         sg13_lv_nmos w={0.5u*dac_ref_fingers}   l=2u  ng={dac_ref_fingers}
 xmo4  dac_mirror  ptat_nbias  vss         vss         sg13_lv_nmos w={1u*dac_ptat_fingers}    l=2u  ng={dac_ptat_fingers}
+xmo6  dac_mirror  ov_dac      vss         vss         sg13_lv_nmos w={1u*dac_ov_fingers}      l=2u  ng={dac_ov_fingers}
 xmo5  dac_cascode ref_loop    dac_mirror  vss         sg13_lv_nmos w=80u   l=1u     ng=20   $ 5x the density of xmn2, source near nbias
 xms6  idac        en          dac_cascode vss         sg13_lv_nmos w=40u   l=0.13u  ng=8
 

@@ -7,33 +7,40 @@
 + dac_n_n[8] dac_n_n[7] dac_n_n[6] dac_n_n[5] dac_n_n[4] dac_n_n[3] dac_n_n[2] dac_n_n[1] dac_n_n[0]
 + inj_p inj_n
 
-* The unit is 29 nA, entering each leg 30 kOhm from its far end, so one code
-* (one unit moved from leg to leg) is 1.75 mV at vout. Every bit always flows
-* into one leg or the other, so the total never changes with the code.
-* Unit 0.3u/16u (4.8 um2) sits near gm/I = 10, for 1.05 % one sigma a unit and
-* 0.24 LSB one sigma at the MSB transition. Bit k is 2^k unit fingers.
+* The unit is 40 nA at typical, entering each leg 30 kOhm from its far end,
+* so one code (one unit moved from leg to leg) is 2.4 mV at vout and the range
+* stays above 16 mV at the squarer at ff and 85 C. Every bit always flows into
+* one leg or the other, so the total never changes with the code.
+* Unit 0.3u/16u (4.8 um2) sits near gm/I = 10, for about 1 % one sigma a unit
+* and 0.24 LSB one sigma at the MSB transition. Bit k is 2^k unit fingers.
 
 * ------------------------------------------------------------------------------
 * Reference diode
 * ------------------------------------------------------------------------------
-* 1024 units for the 30 uA from the bias block. The diode's gm sets how fast
-* the gate, 1535 units in all, settles after en, and a trimmed part's offset
-* correction arrives only as fast as that.
-XDD     idac    idac    vdd     vdd  sg13_lv_pmos w=307.2u l=16u ng=1024
+* The diode has the W/L of 512 units at a quarter of their length, so it takes
+* the 20 uA of the bias block with a sixteenth of their gate area. Its
+* mismatch is common to every bit and trims out, and the 4u to 16u length
+* ratio moves the mirror by under 0.3 % over corners and temperature. The gate
+* then holds 511 units and a 154 um2 diode, and one bit settles within 2 %
+* before the wake hold ends at every corner.
+XDD     idac    idac    vdd     vdd  sg13_lv_pmos w=38.4u  l=4u   ng=128
 XDOFF   idac    en_on   vdd     vdd  sg13_lv_pmos w=1u    l=0.13u ng=1   ; holds the sources off in power-down
 
 * ------------------------------------------------------------------------------
 * Bits
 * ------------------------------------------------------------------------------
+* The upper three switches are widened so that their Vsg, and so the Vds of
+* their sources, stays near that of the lower bits. With 0.5u switches the MSB
+* source lost enough Vds at ss, 1.08 V and -40 C to give -0.52 LSB of DNL.
 XB8      c8      idac    vdd     vdd  sg13_lv_pmos w=76.8u  l=16u  ng=256
-XSP8     c8      dac_p_n[8] inj_p   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XSN8     c8      dac_n_n[8] inj_n   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XSP8     c8      dac_p_n[8] inj_p   vdd  sg13_lv_pmos w=4u    l=0.13u ng=1
+XSN8     c8      dac_n_n[8] inj_n   vdd  sg13_lv_pmos w=4u    l=0.13u ng=1
 XB7      c7      idac    vdd     vdd  sg13_lv_pmos w=38.4u  l=16u  ng=128
-XSP7     c7      dac_p_n[7] inj_p   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XSN7     c7      dac_n_n[7] inj_n   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XSP7     c7      dac_p_n[7] inj_p   vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+XSN7     c7      dac_n_n[7] inj_n   vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
 XB6      c6      idac    vdd     vdd  sg13_lv_pmos w=19.2u  l=16u  ng=64
-XSP6     c6      dac_p_n[6] inj_p   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XSN6     c6      dac_n_n[6] inj_n   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XSP6     c6      dac_p_n[6] inj_p   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+XSN6     c6      dac_n_n[6] inj_n   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
 XB5      c5      idac    vdd     vdd  sg13_lv_pmos w=9.6u   l=16u  ng=32
 XSP5     c5      dac_p_n[5] inj_p   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 XSN5     c5      dac_n_n[5] inj_n   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1

@@ -104,13 +104,19 @@ XMSO   out    enb    vss    vss   sg13_lv_nmos w=2u   l=0.13u     ; output to vs
 * ------------------------------------------------------------------------------
 * Wake hold
 * ------------------------------------------------------------------------------
-* hold stays high until a copy of the tail bias has charged XCR, about 0.3 us
-* after the bias itself, by which time the output stage has left the rail.
+* hold stays high until a copy of the tail bias has charged XCR to the
+* threshold of XMH1, about 0.6 us after en, by which time the output stage has
+* left the rail and the offset DAC's bits, whose gate recovers from the
+* start-up kick last, are within 2 % of final. XMH1P is weak, so that the
+* threshold sits near the NMOS threshold instead of half the supply. It is
+* then higher with ss devices and cold, where the timer current is largest,
+* and lower with ff devices and hot, where it is smallest, which narrows the
+* spread of the hold.
 
-XMPR   ready  ibias  vdd    vdd   sg13_lv_pmos w=1u   l=1u        ; 1.25 uA
-XCR    ready  vss                 cap_cmim     w=24u  l=24u       ; 0.86 pF
+XMPR   ready  ibias  vdd    vdd   sg13_lv_pmos w=1u   l=1.5u      ; 0.83 uA
+XCR    ready  vss                 cap_cmim     w=32u  l=32u       ; 1.53 pF
 XMRR   ready  enb    vss    vss   sg13_lv_nmos w=1u   l=0.13u     ; cleared in power-down
-XMH1P  hold1  ready  vdd    vdd   sg13_lv_pmos w=1u   l=0.5u
+XMH1P  hold1  ready  vdd    vdd   sg13_lv_pmos w=0.5u l=10u       ; weak pull-up, threshold near the NMOS threshold
 XMH1N  hold1  ready  vss    vss   sg13_lv_nmos w=1u   l=0.5u
 XMH2P  hold2  hold1  vdd    vdd   sg13_lv_pmos w=1u   l=0.13u
 XMH2N  hold2  hold1  vss    vss   sg13_lv_nmos w=0.5u l=0.13u

@@ -69,6 +69,8 @@ CROSSINGS = [
     Crossing("ss_bcs_cold",    "ss", "bcs", -40, 1.20, 0.65, "slow devices, fast passives, cold"),
     Crossing("ff_wcs",         "ff", "wcs",  27, 1.20, 0.75, "fast devices, slow passives"),
     Crossing("ff_wcs_hot",     "ff", "wcs",  85, 1.20, 0.75, "fast devices, slow passives, hot"),
+    Crossing("fast_cold_low",  "ff", "bcs", -40, 1.08, 0.75, "fast and cold at low supply"),
+    Crossing("ff_wcs_cold",    "ff", "wcs", -40, 1.32, 0.75, "fast devices, slow passives, cold, high supply"),
 ]
 BLOCK_BENCHES = ["core", "bias", "opamp", "dac", "lpf"]
 

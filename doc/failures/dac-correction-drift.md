@@ -1,0 +1,45 @@
+# Offset DAC correction drifts more than 2 % from 27 C
+
+The offset DAC injects its current into the network, and the correction that it
+makes, referred to the squarer output, is the DAC current times R1 + 1/(2 gm),
+where R1 is the tap 8 resistance (9.72 kOhm at tt and 27 C) and 1/(2 gm) is the
+pair's Vov over twice the tail current (about 8 kOhm at tt). The offset budget
+allows this product 2 % of drift from its 27 C value, because a 3-sigma
+correction is 75 mV at vout and 2 % of it is 1.5 mV.
+
+## 1 Cause
+
+The two terms of the load follow different laws. R1 is an rppd, whose slope
+over temperature is the same at every process. 1/(2 gm) rises with
+temperature as the mobility falls, and with tails set by the overdrive
+generator its slope differs between ss and ff devices. The DAC current is a sum of shares, each with one slope over temperature
+at a given process, and a sum of shares cannot follow the reciprocal of a sum
+of two loads with different process slopes at both ends of the range. The
+drift is worst where process and passives pull apart: ss devices on wcs
+passives at 85 C, and ff devices on wcs passives at either end.
+
+## 2 Attempts
+
+The drift is judged in the bias bench of `make crossings` at its eleven
+points.
+
+| Attempt | DAC current | Worst drift | Where |
+|---|---|---|---|
+| Before | reference 100 fingers, PTAT 60 fingers, 30 uA (tails before the overdrive generator) | 2.6 to 4.7 % at five crossings | record of c327938 |
+| 1 | reference and PTAT shares, ratio searched, with the earlier tails | no ratio held both ends within 4 % | scratch runs |
+| 2 | reference and PTAT shares with the overdrive-set tails | -5.6 to +4.0 % | scratch runs |
+| 3 | three shares, reference 42, PTAT 43, overdrive 24 fingers, from a linear fit | -2.67 to +2.99 % | scratch run of `make crossings` with xrx at 23u |
+| 4 | three shares, reference 45, PTAT 47, overdrive 24 fingers, from a coordinate search at fifteen points with at least 18 uA | -2.04 to +2.54 % | doc/records/crossings.rst |
+
+The overdrive share is a copy of the replica's current (XOC, one finger of
+XMP7, into the diode XNC), which falls with temperature as the pair's gm does.
+Attempt 4 is the design. The DAC draws 20.0 uA at tt against 30 uA before.
+
+## 3 Still open
+
+Four of the eleven points miss 2 %: slow_cold_low (-2.04 %), slow_hot_low
+(+2.54 %), ff_wcs_hot (-2.42 %) and ff_wcs_cold (+2.44 %). The row
+correction_drift of signoff/rmsdet_crossings.toml stays in signoff/pending
+with these figures. A DAC current made as the reciprocal of a replica of the
+load, a resistor in series with a copy of the pair's 1/(2 gm), would follow
+both terms at once. It is a new block and was not tried here.
