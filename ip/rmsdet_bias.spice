@@ -13,14 +13,17 @@
 * makes at the squarer is idac times R1 + 1/(2 gm). The overdrive share falls
 * with temperature as the pair's gm does at every process, and the PTAT share
 * and the reference share, whose slope moves with the threshold, hold the rest
-* of the product level. The finger counts are the best of a search over the
+* of the product level. The ratios are the best of a search over the
 * crossings, 2.5 % at worst against the 2 % budget. No mix of the reference
 * and PTAT shares alone held the product within 4 % at both ends with the
-* overdrive-set tails (doc/failures/dac-correction-drift.md).
+* overdrive-set tails (doc/failures/dac-correction-drift.md). The level,
+* 17.5 uA at tt, is the least that keeps 16 mV of range at every crossing,
+* because more current lifts the vout-side leg of the network out of the bit
+* sources' compliance at 1.08 V (doc/failures/dac-leg-compliance.md).
 
-.param dac_ref_fingers  = 45
-.param dac_ptat_fingers = 47
-.param dac_ov_fingers   = 24
+.param dac_ref_fingers  = 39
+.param dac_ptat_fingers = 41
+.param dac_ov_fingers   = 21
 
 * ------------------------------------------------------------------------------
 * Reference

@@ -7,10 +7,12 @@
 + dac_n_n[8] dac_n_n[7] dac_n_n[6] dac_n_n[5] dac_n_n[4] dac_n_n[3] dac_n_n[2] dac_n_n[1] dac_n_n[0]
 + inj_p inj_n
 
-* The unit is 40 nA at typical, entering each leg 30 kOhm from its far end,
-* so one code (one unit moved from leg to leg) is 2.4 mV at vout and the range
+* The unit is 34 nA at typical, entering each leg 30 kOhm from its far end,
+* so one code (one unit moved from leg to leg) is 2.1 mV at vout and the range
 * stays above 16 mV at the squarer at ff and 85 C. Every bit always flows into
-* one leg or the other, so the total never changes with the code.
+* one leg or the other, so the total never changes with the code. Half the
+* total flows in each leg and lifts its injection node, on the vout side
+* above vout, so the total is held to what the range needs.
 * Unit 0.3u/16u (4.8 um2) sits near gm/I = 10, for about 1 % one sigma a unit
 * and 0.24 LSB one sigma at the MSB transition. Bit k is 2^k unit fingers.
 
@@ -18,7 +20,7 @@
 * Reference diode
 * ------------------------------------------------------------------------------
 * The diode has the W/L of 512 units at a quarter of their length, so it takes
-* the 20 uA of the bias block with a sixteenth of their gate area. Its
+* the 17.5 uA of the bias block with a sixteenth of their gate area. Its
 * mismatch is common to every bit and trims out, and the 4u to 16u length
 * ratio moves the mirror by under 0.3 % over corners and temperature. The gate
 * then holds 511 units and a 154 um2 diode, and one bit settles within 2 %
