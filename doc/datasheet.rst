@@ -20,6 +20,12 @@ by about 26 and averages it with a 0.45 us time constant. A binary-weighted
 current DAC nulls the offset, and a 4-bit rppd tap sets the gain. The reading
 is vout - vzero, so the absolute level of vzero (vdd/4) drops out.
 
+The tails are set for a fixed overdrive rather than a fixed current, because
+the squarer's gain K follows one over the pair's overdrive. An overdrive
+generator in the bias block holds the gate of a one-finger replica of a pair
+device a shift above a weak-inversion diode, made by a reference share and a
+PTAT share through an rppd, and both tails copy the replica's current.
+
 After en rises, the op-amp follows vzero while its bias comes up, so that the
 averaging capacitor starts from its zero-reading state. Its inputs then return
 to the network, and the reading rises with the averaging time constant.
@@ -50,7 +56,7 @@ inp, inn      input      DC-coupled, common mode 0.65 to 0.75 V, up to 200 mV pe
 en            input      high enables; low powers down and pulls vout and vzero to
                          vss
 gain[3:0]     input      gain tap, 8 nominal, steps of 1.030 in ratio
-ofs[8:0]      input      offset code, offset binary, 256 nominal, about 1.75 mV at
+ofs[8:0]      input      offset code, offset binary, 256 nominal, about 2.1 mV at
                          vout a code
 vout          output     vzero plus the reading, rated load 2 pF parallel to
                          100 kOhm
@@ -257,7 +263,8 @@ the mismatch-over-temperature record).
 ======
 
 The reading settles with the averaging time constant once the op-amp leaves
-its hold, about 0.35 us after en. The plot shows the nominal part at the slow
+its hold, 0.59 to 0.72 us after en at the three corners, by which time the
+offset DAC's bits are within 2 % of their final current. The plot shows the nominal part at the slow
 corner, whose wake is the longest.
 
 .. image:: plots/rmsdet_wake_slow.png

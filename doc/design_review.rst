@@ -119,7 +119,8 @@ covers it.
        vzero, so C2n charges to its zero-reading state through the network.
        The hold comes from the op-amp's own bias. C2p returns to vss, C2 is
        1.5 pF, the Miller capacitor 1.8 pF, and the DAC diode carries 30 uA
-       (doc/failures/wake-railed-output.md).
+       (doc/failures/wake-railed-output.md). The diode and the hold were
+       changed again for H2 (section 3).
      - project rows wake_40mv and wake_200mv, three parts each, every corner
        at -40 and 85 C; the locked row wake_settling.
    * - W2
@@ -193,8 +194,12 @@ what became of them.
      - Start-up at ff, wcs passives, 85 C, 1.32 V: the DAC bit current
        settles 1.004 us after en, against 1 us.
      - minor
-     - Open, not a corner. The locked corners give 0.74 to 0.84 us.
-     - startup deck at the corners; listed in signoff/pending.
+     - Fixed with H2 (section 3). The point now starts in 0.84 us, set by
+       the op-amp tail current, which steps by more than 2 % when hold falls
+       (`signoff sim signoff/rmsdet_crossings.toml startup --corner ff_wcs
+       --at temp=85` on a scratch copy with the circuit of commit 02c3edc).
+     - startup deck at the corners of signoff/rmsdet.toml and
+       signoff/rmsdet_crossings.toml.
    * - V4
      - The power-down operating point of one 200 mV-peak wake at slow failed
        to converge with the schematic core, and the bench's guard missed the
@@ -204,3 +209,88 @@ what became of them.
        first log is kept beside the retry. The guard now matches the
        fallback's own messages.
      - settle bench at slow.
+
+3 Review of the tail bias and the DAC timing
+============================================
+
+The squarer tails were moved from the reference to an overdrive generator in
+rmsdet_bias, which changes the plan's bias tree. A reviewer given the
+specification and the change worked cases through it in scratch simulations
+of the whole detector before the DAC changes went in. Case H2 comes from the
+review of the landed wake, op-amp and DAC changes. The table below gives each
+finding and what became of it. Figures of the built design name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The core tail current rang at start-up in the review's tree, where the
+       generator had taken gate area off pbias.
+     - serious
+     - Not reproduced on the built design. The core tail current is within
+       2 % of final 0.31 to 0.35 us after en at tt, slow, fast and the three
+       crossing corners, with no later excursion (startup deck, ref_us, on a
+       scratch copy with the circuit of commit 02c3edc). No change was made
+       for it.
+     - startup deck, reference_startup and the project row startup of
+       signoff/rmsdet_crossings.toml.
+   * - F2
+     - The tail rises 20.6 % from 1.08 to 1.32 V at ss, bcs passives and
+       -40 C, and K falls 0.35 dB with it. The tail keeps 15.8 mV of
+       headroom there.
+     - moderate
+     - Open and within limits. The function and error rows at 1.08 and
+       1.32 V are met.
+     - function row at the corners and crossings; tail_sig_mv in the
+       crossings record.
+   * - F3
+     - K at tap 0 falls 0.59 dB from 27 to 85 C at ff, bcs passives.
+     - moderate
+     - Within the +/-2 dB of the error rows. The crossings record gives
+       k_drift_db of -0.58 to +0.55 dB.
+     - k_drift_db in make crossings; error rows at -40 and 85 C.
+   * - F4
+     - The overdrive is 147.7 mV at ff, wcs passives, 27 C, against 150 mV.
+     - moderate
+     - Fixed. XRX grows from 22.4u to 23u, and the point gives 151.2 mV. Two
+       points with ff devices at -40 C stay below 150 mV
+       (doc/failures/tail-vov-spread.md).
+     - project row vov of signoff/rmsdet_crossings.toml, pending with the
+       two misses.
+   * - F5
+     - At start-up the tail peaks near 220 uA while the generator charges.
+     - minor
+     - Left. It lasts under 0.1 us, and its kick on the DAC gate is part of
+       H2.
+     - startup deck.
+   * - H2
+     - Slow, 85 C and fast: when hold falls, the DAC gate is still 16 to
+       26 mV from its final value, and part of a trimmed part's correction
+       arrives 0.7 to 0.9 us later. The startup deck on a clone of main at
+       2172b0a gives the DAC bit within 2 % 0.33 to 0.34 us after hold
+       falls at tt, slow and fast.
+     - moderate
+     - Fixed. The DAC diode has the W/L of 512 units at a quarter of their
+       length (154 um2 against 4915 um2) and runs at 17.5 uA instead of 30 uA,
+       so the gate settles about twice as fast. The hold timer's first
+       inverter has a weak pull-up, so its threshold follows the NMOS
+       threshold, and its source is 0.83 uA, which narrows the spread of the
+       hold and places it after the DAC bit. The bit now settles 0.38 to
+       0.42 us before hold falls at tt, slow and fast, and 0.07 to 0.18 us
+       before it at the three crossing corners (startup deck on a scratch
+       copy with the circuit of commit 02c3edc;
+       doc/failures/dac-bit-after-hold.md).
+     - project row dac_bit_before_hold in signoff/rmsdet.toml and
+       signoff/rmsdet_crossings.toml.
+
+One point outside the corners is still open. At ss devices, bcs passives,
+1.08 V and 85 C, the DAC bit settles 0.03 us after hold falls. With the DAC
+at 20 uA the MSB at code 0 was seen to lose 2.5 % of its current for about
+0.1 us at the hand-over, because vout moves its leg by 50 mV where its source
+has about 0.2 V of Vds. It stands in signoff/pending as dac_bit_hand_over.

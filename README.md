@@ -36,12 +36,12 @@ drawn (layout/rmsdet_core.py), and every bench simulates its extraction.
 
 | Cell | Contents |
 |---|---|
-| rmsdet_bias | Vgs-over-rppd reference and PTAT loop, each with its own start-up, mirror tree, DAC current mix |
-| rmsdet_core | signal and replica pairs (10u/2u), matched 40 uA tails, drain header switch; drawn common-centroid |
+| rmsdet_bias | Vgs-over-rppd reference and PTAT loop, each with its own start-up, overdrive generator for the squarer tails, mirror tree, three-share DAC current |
+| rmsdet_core | signal and replica pairs (10u/2u), matched tails of 42 uA at tt, drain header switch; drawn common-centroid |
 | rmsdet_cmsense | 50 kOhm rppd from each input to the replica gates, cap_cmim to vss |
 | rmsdet_opamp | PMOS-input folded cascode into a PMOS common-source stage, Miller compensation, power-down, wake hold |
 | rmsdet_lpf | rppd ladders with 16 gain taps, 1.5 pF averaging capacitors (tau 0.45 us), ripple section, two vdd/4 dividers, op-amp input switches for the wake |
-| rmsdet_dac | 9-bit binary-weighted PMOS DAC, 29 nA unit, 30 uA reference diode, each bit steered between the two legs |
+| rmsdet_dac | 9-bit binary-weighted PMOS DAC, 34 nA unit, 17.5 uA quarter-length reference diode, each bit steered between the two legs |
 | rmsdet_ctrl | one-hot tap decoder, DAC steering gates and enables, SystemVerilog synthesised to sg13g2 cells |
 
 ## 2 Ports
@@ -54,7 +54,7 @@ The top cell has the following ports; digital inputs are static CMOS levels.
 | inp, inn | input | DC-coupled, common mode 0.65 to 0.75 V, up to 200 mV peak differential |
 | en | input | high enables; low powers down and pulls vout and vzero to vss |
 | gain[3:0] | input | gain tap, 8 nominal, steps of 1.030 in ratio |
-| ofs[8:0] | input | offset code, offset binary, 256 nominal, about 1.75 mV at vout a code |
+| ofs[8:0] | input | offset code, offset binary, 256 nominal, about 2.1 mV at vout a code |
 | vout | output | vzero plus the reading, rated load 2 pF parallel to 100 kOhm |
 | vzero | output | zero-power level (vdd/4), rated load 1 pF |
 

@@ -36,22 +36,31 @@ The table below gives the bit and hold times at each corner.
   attempt 2. Its figures were not kept.
 - Attempt 2, not taken alone: the diode drawn with the W/L of 512 units at a
   quarter of their length (38.4u/4u, 128 fingers, 154 um2) at 20 uA. The gate
-  holds about 2600 um2, and the bit settles in 0.38 us at tt instead of
+  holds about 2600 um2, and the bit settles in 0.43 us at tt instead of
   0.77 us. Its mismatch is common to every bit and trims out, and the 4u to
   16u length ratio moves the mirror by under 0.3 % over corners and
   temperature. With the 0.86 pF hold timer the margin was still -0.07 us at
   tt and +0.01 us at fast.
-- Attempt 3, taken: attempt 2 with XCR grown to 32u/32u (1.53 pF). Hold then
-  falls about 0.67 us after en at tt.
+- Attempt 3, not taken: attempt 2 with XCR grown to 32u/32u (1.53 pF). Hold
+  then fell 0.67 us after en at tt, and the bit settled before it at every
+  corner, by 0.04 us only at ss devices, bcs passives, 1.08 V and -40 C. At
+  ff devices, wcs passives, 1.32 V and 85 C hold fell 1.20 us after en, and
+  the op-amp tail current, which steps by more than 2 % at the hand-over, put
+  the start-up time there at 1.20 us against 1 us. The hold spread by 2.6
+  times over these points, because the timer current follows the op-amp bias
+  and the inverter threshold follows the supply.
+- Attempt 4, taken: attempt 2 with XCR at 1.53 pF, the timer source XMPR at
+  1u/1.5u (0.83 uA) and the first inverter's PMOS XMH1P weak (0.5u/10u).
+  The threshold then sits near the NMOS threshold, which is higher where the
+  timer current is largest (ss, cold) and lower where it is smallest (ff,
+  hot), and the hold spreads by 1.6 times instead of 2.6.
 
 ## 4 Fix
 
-XDD is 38.4u/4u in 128 fingers and takes about 20 uA from rmsdet_bias instead
-of 30 uA, so the DAC draws less than before. The upper three bit switches are
+XDD is 38.4u/4u in 128 fingers and takes 17.5 uA from rmsdet_bias instead of
+30 uA (doc/failures/dac-leg-compliance.md), so the DAC draws less than before. The upper three bit switches are
 widened (4u, 2u and 1u) so that the MSB source keeps its Vds at ss, 1.08 V and
--40 C. XCR is 1.53 pF. The row dac_bit_before_hold (bit_margin_us of at least
-0 us) guards the order in signoff/rmsdet.toml and signoff/rmsdet_crossings.toml.
-The figures after the fix are in the README and in doc/design_review.rst
-(answer to H2), each with its run. The margin is thinnest at ss devices, bcs
-passives, 1.08 V and -40 C, where the timer's current is highest and its
-capacitor smallest.
+-40 C. The hold timer is that of attempt 4. The row dac_bit_before_hold
+(bit_margin_us of at least 0 us) guards the order in signoff/rmsdet.toml and
+signoff/rmsdet_crossings.toml. The figures after the fix are in
+doc/design_review.rst (answer to H2), each with its run.

@@ -29,17 +29,20 @@ points.
 | 1 | reference and PTAT shares, ratio searched, with the earlier tails | no ratio held both ends within 4 % | scratch runs |
 | 2 | reference and PTAT shares with the overdrive-set tails | -5.6 to +4.0 % | scratch runs |
 | 3 | three shares, reference 42, PTAT 43, overdrive 24 fingers, from a linear fit | -2.67 to +2.99 % | scratch run of `make crossings` with xrx at 23u |
-| 4 | three shares, reference 45, PTAT 47, overdrive 24 fingers, from a coordinate search at fifteen points with at least 18 uA | -2.04 to +2.54 % | doc/records/crossings.rst |
+| 4 | three shares, reference 45, PTAT 47, overdrive 24 fingers, from a coordinate search at fifteen points with at least 18 uA | -2.04 to +2.54 % | crossings record of 9879ecd |
 
 The overdrive share is a copy of the replica's current (XOC, one finger of
 XMP7, into the diode XNC), which falls with temperature as the pair's gm does.
-Attempt 4 is the design. The DAC draws 20.0 uA at tt against 30 uA before.
+The design keeps the ratios of attempt 4 at 39, 41 and 21 fingers, 17.5 uA at
+tt against 30 uA before, because 20 uA lifted the vout-side leg of the network
+out of the bit sources' compliance (doc/failures/dac-leg-compliance.md).
 
 ## 3 Still open
 
-Four of the eleven points miss 2 %: slow_cold_low (-2.04 %), slow_hot_low
-(+2.54 %), ff_wcs_hot (-2.42 %) and ff_wcs_cold (+2.44 %). The row
-correction_drift of signoff/rmsdet_crossings.toml stays in signoff/pending
-with these figures. A DAC current made as the reciprocal of a replica of the
+With the mix at 17.5 uA, three of the eleven points of the crossings record
+of 02c3edc miss 2 %: slow_hot_low (+2.29 %), ff_wcs_hot (-2.17 %) and
+ff_wcs_cold (+2.36 %). The row correction_drift of
+signoff/rmsdet_crossings.toml, which reads the drift from the detector, stays
+in signoff/pending with its own figures. A DAC current made as the reciprocal of a replica of the
 load, a resistor in series with a copy of the pair's 1/(2 gm), would follow
 both terms at once. It is a new block and was not tried here.
