@@ -101,7 +101,7 @@ takes 8 to 13 readings.
 5 Electrical characteristics
 ============================
 
-Every figure below is from the CI run of commit f1e2b7e (`bash .ci/run` on a
+Every figure below is from the CI run of commit bfe2cba (`bash .ci/run` on a
 clean clone with an empty environment, which runs
 `signoff run signoff/rmsdet.toml` and `signoff run signoff/rmsdet_core.toml`). The detector rows simulate the drawn
 core from its capacitance extraction and the other blocks from their
@@ -120,77 +120,82 @@ after the 27 C trim.
    * - Error at 100 mV peak
      - 10 MHz, trimmed, corner temperature
      - +/-2 dB
-     - -0.01 / +0.89 / -0.57 dB
+     - +0.04 / +0.49 / -0.57 dB
      - extracted core
    * - Error at 40 mV peak
      - 10 MHz, -40 / 85 C
      - +/-2 dB
-     - +0.84, -0.40 / +0.93, -0.39 / +0.78, -0.31 dB
+     - +0.58, -0.28 / +0.44, -0.40 / +0.62, -0.24 dB
      - extracted core
    * - Error at 89 mV peak
      - 10 MHz, -40 / 85 C
      - +/-2 dB
-     - +0.79, -0.61 / +0.88, -0.61 / +0.71, -0.56 dB
+     - +0.56, -0.49 / +0.48, -0.54 / +0.55, -0.55 dB
      - extracted core
    * - Error at 200 mV peak
      - 10 MHz, -40 / 85 C
      - +/-2 dB
-     - +0.85, -0.64 / +1.19, -0.60 / +0.77, -0.60 dB
+     - +0.65, -0.51 / +0.72, -0.53 / +0.62, -0.60 dB
      - extracted core
    * - Two equal tones against one
      - same mean square, 10 MHz
      - +/-0.5 dB
-     - +0.008 / +0.016 / -0.001 dB
+     - +0.009 / +0.019 / +0.004 dB
      - extracted core
    * - Frequency response
      - 100 MHz against 10 MHz, 100 mV peak
      - +/-1 dB
-     - -0.005 / -0.006 / -0.004 dB
+     - -0.005 / -0.005 / -0.004 dB
      - extracted core
    * - Ripple at vout
      - 10 MHz, 100 mV peak
      - 0.3 dB (stretch)
-     - 0.066 / 0.097 / 0.034 dB
+     - 0.064 / 0.094 / 0.033 dB
      - extracted core
    * - Wake to within 0.5 dB
      - 40 mV peak, nominal and two 3 mV offset parts, -40 / 85 C
      - 5 us
-     - 2.12, 2.08 / 2.52, 2.38 / 1.78, 1.84 us
+     - 2.12, 2.53 / 2.47, 2.74 / 1.82, 2.30 us
      - extracted core
    * - Wake to within 0.5 dB
      - 200 mV peak, same parts, -40 / 85 C
      - 5 us
-     - 1.72, 2.08 / 2.57, 2.43 / 1.47, 1.88 us
+     - 1.97, 2.24 / 2.82, 2.63 / 1.62, 1.99 us
      - extracted core
    * - Reference start-up
      - latest of reference, op-amp tail and DAC MSB, from en
      - 1 us
-     - 0.77 / 0.74 / 0.84 us
+     - 0.34 / 0.35 / 0.59 us
+     - extracted core
+   * - DAC bit before the wake hold
+     - hold falling less one DAC bit within 2 % of final (project row)
+     - 0 us or more
+     - 0.41 / 0.42 / 0.38 us
      - extracted core
    * - Active power
      - tt, zero input
      - 0.6 mW
-     - 0.275 mW
+     - 0.287 mW
      - extracted core
    * - Power-down current
      - en low, inputs at vcm
      - 1 uA
-     - 0.010 / 0.0006 / 0.46 uA
+     - 0.010 / 0.0007 / 0.46 uA
      - extracted core
    * - Amplifier phase margin
      - detector loop, rated load
      - 60 deg
-     - 88 / 79 / 110 deg
+     - 88 / 79 / 112 deg
      - extracted core
    * - Trimmed offset
      - 30 mismatch samples, 27 C, zero reading over 20 mV-peak reading
      - 0.5
-     - 0.22 (worst, tt)
+     - 0.24 (worst, tt)
      - extracted core
    * - Untrimmed offset
      - 30 mismatch samples, squarer output, 3 sigma
      - none
-     - 2.16 mV (tt)
+     - 2.79 mV (tt)
      - extracted core
    * - Squarer output
      - vs_sig - vs_rep at 100 mV DC, core alone
@@ -200,17 +205,17 @@ after the 27 C trim.
    * - Output noise
      - vout - vzero, 1 Hz to 10 MHz, zero input, nominal codes
      - 1 mV rms
-     - 0.708 / 0.628 / 0.751 mV rms
+     - 0.716 / 0.637 / 0.771 mV rms
      - extracted core, .noise
    * - Model against transistors
      - 100 mV peak, 10 MHz, same codes
      - +/-0.5 dB
-     - -0.009 / -0.071 / -0.009 dB
+     - -0.009 / -0.043 / -0.010 dB
      - model and extracted core
    * - Gain K at gain code 8
      - 27 C, DC levels of the trim
      - 16 to 25 V/V^2
-     - 19.91 / 19.55 / 20.37 V/V^2
+     - 19.56 / 19.94 / 19.33 V/V^2
      - extracted core
    * - Logic function and reset
      - every gain code, all 512 offset codes, en both ways; 51 reset cases
@@ -224,9 +229,9 @@ after the 27 C trim.
      - routed logic, extracted parasitics
 
 Two project rows are still open and stand in signoff/pending. The follower
-loop that holds the op-amp during its wake has 40 / 44 / 30 deg of phase margin
-against 60 deg, and the trimmed offset over temperature reaches 0.57 of the
-20 mV-peak reading at tt and 85 C in the eight CI samples against 0.5. The
+loop that holds the op-amp during its wake has 39 / 44 / 28 deg of phase margin
+against 60 deg, and the trimmed offset over temperature reaches 0.62 of the
+20 mV-peak reading at tt and -40 C in the eight CI samples against 0.5. The
 rows of this table without a project mark are the specification's.
 
 6 Law
@@ -246,17 +251,22 @@ the DC-fitted compression overshoots toward 200 mV.
 7 Error against amplitude and temperature
 =========================================
 
-The error after the 27 C trim stays within +/-1.2 dB at every corner and at
-both ends of the temperature range. It is positive at -40 C and negative at
-85 C at every corner and amplitude, so it follows the gain's drift with
-temperature more than the law's shape.
+The error after the 27 C trim stays within -0.60 to +0.72 dB at every corner,
+amplitude and end of the temperature range (CI run of commit bfe2cba). It is
+positive at -40 C and negative at 85 C, as K at tap 0 still moves by +0.43 to
++0.55 dB at -40 C and -0.50 to -0.58 dB at 85 C at the crossings (crossings
+record of 02c3edc). Between the ends the error moves monotonically.
+At -10 C it lies within +0.26 to +0.43 dB and at 55 C within -0.03 to
+-0.27 dB at the three corners and amplitudes (error bench,
+`signoff sim signoff/rmsdet.toml error --corner tt,slow,fast --at temp=-10,55`
+on a scratch copy with the circuit of commit 02c3edc).
 
 .. image:: plots/rmsdet_error.png
 
 Over 30 mismatch samples at each corner, trimmed at 27 C and read at -40 and
-85 C, the error stays within -1.46 to +1.27 dB. The zero-input reading then
-drifts by 2.1 to 2.6 mV (one sigma, -40 to 85 C), and 25 of the 180 offset
-ratios exceed 0.5 (`make mismatch-temperature` on commit 04096c3, recorded in
+85 C, the error stays within -1.18 to +1.06 dB. The zero-input reading then
+moves by 1.9 to 2.3 mV (one sigma, -40 to 85 C), and 16 of the 180 offset
+ratios exceed 0.5 (`make mismatch-temperature` on commit 02c3edc, recorded in
 the mismatch-over-temperature record).
 
 8 Wake
@@ -264,8 +274,9 @@ the mismatch-over-temperature record).
 
 The reading settles with the averaging time constant once the op-amp leaves
 its hold, 0.59 to 0.72 us after en at the three corners, by which time the
-offset DAC's bits are within 2 % of their final current. The plot shows the nominal part at the slow
-corner, whose wake is the longest.
+offset DAC's bits are within 2 % of their final current (startup deck, CI run
+of commit bfe2cba). The plot shows the nominal part at the slow corner, whose
+wake is the longest.
 
 .. image:: plots/rmsdet_wake_slow.png
 
@@ -280,15 +291,17 @@ of the slowest averaging time constants.
 10 Noise
 ========
 
-The output noise of vout - vzero from 1 Hz to 10 MHz is 0.708 mV rms at tt,
-0.628 mV at slow and 0.751 mV at fast, against 1 mV, a quarter of the
+The output noise of vout - vzero from 1 Hz to 10 MHz is 0.716 mV rms at tt,
+0.637 mV at slow and 0.771 mV at fast, against 1 mV, a quarter of the
 20 mV-peak reading. The figure comes from .noise of the whole detector at its
 operating point, with zero input, nominal codes and the rated load (noise
-bench, CI run of commit f1e2b7e). The detector is not clocked, so .noise
+bench, CI run of commit bfe2cba). The detector is not clocked, so .noise
 covers it. The rppd resistors make their thermal noise in .noise, which a
 test of one resistor against 4kTR shows.
 
-The contributions at tt are listed below, each the rms over the band.
+The contributions at tt are listed below, each the rms over the band, from
+the noise bench in the CI run of commit f1e2b7e, before the tail and DAC
+changes. They were not drawn up again for bfe2cba.
 
 ==========================================  ============
 Source                                      uV rms
@@ -307,7 +320,8 @@ White, all sources                          535
 11 Power
 ========
 
-The detector draws 0.275 mW at tt from 1.20 V with zero input. In power-down
+The detector draws 0.287 mW at tt from 1.20 V with zero input (CI run of
+commit bfe2cba), of which the offset DAC takes 17.5 uA. In power-down
 it draws 0.010 uA at tt and 0.46 uA at fast, 85 C and 1.32 V.
 
 12 Drawn core
@@ -318,7 +332,7 @@ is drawn from the kit's PCells by layout/rmsdet_core.py. The pair fingers form
 one common-centroid array and the tails with the mirror diode a second, with
 dummies at the array ends and a substrate ring. It covers 1863 um2, has no DRC
 error, and matches its schematic in LVS (`signoff run signoff/rmsdet_core.toml`,
-CI run of commit f1e2b7e). The project's kit-rule script finds every N+ area
+CI run of commit bfe2cba). The project's kit-rule script finds every N+ area
 outside a well within 6.58 um of a substrate tie (LU.b allows 20 um), and no
 wide-line spacing error.
 
@@ -343,25 +357,57 @@ the 27 C trim, and compares the two on a 100 mV-peak tone at 10 MHz. The
 model has no temperature or supply dependence of its own and does not model
 the wake from power-down.
 
-The parameters fitted at each corner in the CI run of commit f1e2b7e are
+The parameters fitted at each corner in the CI run of commit bfe2cba are
 listed below. The slow corner is fitted at -40 C and fast at 85 C.
 
 ==============================  ========  ========  ========
 Parameter                       tt        slow      fast
 ==============================  ========  ========  ========
-Trimmed codes, gain / offset    8 / 255   9 / 255   7 / 255
-k at gain code 8 (V/V^2)        19.91     19.55     20.37
-K at the trimmed code (V/V^2)   19.75     22.83     17.31
-gain_ratio                      1.0303    1.0306    1.0298
-zero (mV)                       +0.62     +0.41     +1.06
-offset_step (mV a code)         1.740     1.920     1.418
-compression (1/V^2)             0.83      7.71      0.39
+Trimmed codes, gain / offset    9 / 255   8 / 255   9 / 255
+k at gain code 8 (V/V^2)        19.56     19.94     19.33
+K at the trimmed code (V/V^2)   19.99     21.47     17.24
+gain_ratio                      1.0304    1.0305    1.0303
+zero (mV)                       +0.51     -0.11     +1.37
+offset_step (mV a code)         2.073     2.321     1.774
+compression (1/V^2)             0.87      5.00      0.51
 pair_offset (mV)                0.00      0.00      0.00
-tau (us)                        0.634     0.693     0.601
-tau2 (us)                       0.024     0.021     0.031
+tau (us)                        0.641     0.690     0.622
+tau2 (us)                       0.024     0.022     0.032
 vzero_ratio                     0.2489    0.2487    0.2491
-Model against transistors (dB)  -0.009    -0.071    -0.009
+Model against transistors (dB)  -0.009    -0.043    -0.010
 ==============================  ========  ========  ========
 
 A planted circuit fault with both R2 resistors drawn twice as wide moves k
 outside 16 to 25 V/V^2, so the project row model_k catches it in CI.
+
+14 Crossings of the ranges
+==========================
+
+signoff/rmsdet_crossings.toml runs the detector at three corners where the
+ranges of process, passives, supply and temperature cross: fast_hot_low (ff,
+bcs passives, 1.08 V, 85 C, vcm 0.75 V), ss_bcs (ss, bcs passives, 1.08 V,
+-40 C, vcm 0.65 V) and ff_wcs (ff, wcs passives, 1.32 V, -40 C, vcm 0.75 V).
+The overdrive, steering, trim range and correction drift are read at -40 and
+85 C, each at its corner's process, passives and supply. The table below
+gives the CI run of commit bfe2cba. A value marked (x) misses its limit and
+stands in signoff/pending.
+
+==============================  ==========  ====================  ====================  ====================
+Row                             Limit       fast_hot_low          ss_bcs                ff_wcs
+==============================  ==========  ====================  ====================  ====================
+Error at 100 mV peak (dB)       +/-2        -0.69                 +0.60                 +0.44
+Gain code at 27 C               2 to 13     7                     11                    6
+Overdrive, -40 / 85 C (mV)      150 to 200  142.9 (x), 169.3      162.8, 191.6          146.5 (x), 169.6
+Steering, -40 / 85 C (mV)       200 min     202.2, 239.4          230.3, 271.0          207.2, 239.9
+Trim range, -40 / 85 C (mV)     16 min      17.94, 17.90          21.61, 22.54          18.43, 17.37
+Correction drift, -40 / 85 C    +/-2 %      -0.21, -0.46          -1.71, +2.56 (x)      +3.00 (x), -2.93 (x)
+Loop phase margin (deg)         60 min      115                   71                    86
+Start-up (us)                   1 max       0.59                  0.39                  0.51
+DAC bit before hold (us)        0 min       0.07                  0.14                  0.18
+==============================  ==========  ====================  ====================  ====================
+
+The trim range is the smaller of the two ways from code 256, referred to the
+unloaded squarer output at gain code 8. The correction drift is that of the
+offset DAC's correction at the squarer output against its value at 27 C. The
+overdrive with ff devices at -40 C and the correction drift at three points
+are open (doc/failures/tail-vov-spread.md, doc/failures/dac-correction-drift.md).

@@ -235,9 +235,8 @@ finding and what became of it. Figures of the built design name their run.
      - serious
      - Not reproduced on the built design. The core tail current is within
        2 % of final 0.31 to 0.35 us after en at tt, slow, fast and the three
-       crossing corners, with no later excursion (startup deck, ref_us, on a
-       scratch copy with the circuit of commit 02c3edc). No change was made
-       for it.
+       crossing corners, with no later excursion (startup deck, ref_us, CI
+       run of commit bfe2cba). No change was made for it.
      - startup deck, reference_startup and the project row startup of
        signoff/rmsdet_crossings.toml.
    * - F2
@@ -283,9 +282,8 @@ finding and what became of it. Figures of the built design name their run.
        threshold, and its source is 0.83 uA, which narrows the spread of the
        hold and places it after the DAC bit. The bit now settles 0.38 to
        0.42 us before hold falls at tt, slow and fast, and 0.07 to 0.18 us
-       before it at the three crossing corners (startup deck on a scratch
-       copy with the circuit of commit 02c3edc;
-       doc/failures/dac-bit-after-hold.md).
+       before it at the three crossing corners (startup deck, CI run of
+       commit bfe2cba; doc/failures/dac-bit-after-hold.md).
      - project row dac_bit_before_hold in signoff/rmsdet.toml and
        signoff/rmsdet_crossings.toml.
 

@@ -60,65 +60,91 @@ The top cell has the following ports; digital inputs are static CMOS levels.
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/rmsdet.toml` and
-`signoff run signoff/rmsdet_core.toml` in the CI run of commit f1e2b7e on a
-clean clone with an empty environment (`bash .ci/run`, 33.2 minutes on 8
-cores, above the 30-minute aim). The detector rows simulate the drawn core from
-its layout with capacitance extracted, and every other block from its
-schematic with estimated wire loads (signoff labels such a row "schematic",
-because not every block is drawn). The core_squarer row simulates the
-extracted core alone. The logic rows simulate the RTL and the synthesised
-netlist in Icarus and time the routed logic. Corners are tt (1.20 V, 27 C,
-vcm 0.70 V), slow (ss, wcs passives, 1.08 V, -40 C, vcm 0.65 V) and fast (ff,
-bcs passives, 1.32 V, 85 C, vcm 0.75 V). The error, wake and
-mismatch-over-temperature rows run at -40 and 85 C at each corner after the
-27 C trim.
+The figures below come from `signoff run signoff/rmsdet.toml`,
+`signoff run signoff/rmsdet_core.toml` and
+`signoff run signoff/rmsdet_crossings.toml` in the CI run of commit bfe2cba on
+a clean clone with an empty environment (`bash .ci/run`, 38.3 minutes on 8
+cores with nothing else running, 265 minutes of CPU time, above the 30-minute
+aim). The detector rows simulate the drawn core from its layout with
+capacitance extracted, and every other block from its schematic with estimated
+wire loads (signoff labels such a row "schematic", because not every block is
+drawn). The core_squarer row simulates the extracted core alone. The logic
+rows simulate the RTL and the synthesised netlist in Icarus and time the
+routed logic. Corners are tt (1.20 V, 27 C, vcm 0.70 V), slow (ss, wcs
+passives, 1.08 V, -40 C, vcm 0.65 V) and fast (ff, bcs passives, 1.32 V,
+85 C, vcm 0.75 V). The error, wake and mismatch-over-temperature rows run at
+-40 and 85 C at each corner after the 27 C trim.
 
 | Row | Source | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| function_tt: 100 mV peak, 10 MHz, trimmed (dB) | extracted core | -1 to 1 | -0.01 | | |
-| function (dB) | extracted core | -2 to 2 | -0.01 | +0.89 | -0.57 |
-| error_40mv, -40 / 85 C (dB) | extracted core | -2 to 2 | +0.84 / -0.40 | +0.93 / -0.39 | +0.78 / -0.31 |
-| error_89mv, -40 / 85 C (dB) | extracted core | -2 to 2 | +0.79 / -0.61 | +0.88 / -0.61 | +0.71 / -0.56 |
-| error_200mv, -40 / 85 C (dB) | extracted core | -2 to 2 | +0.85 / -0.64 | +1.19 / -0.60 | +0.77 / -0.60 |
-| two_tone (dB) | extracted core | -0.5 to 0.5 | +0.008 | +0.016 | -0.001 |
-| frequency_response, 100 against 10 MHz (dB) | extracted core | -1 to 1 | -0.005 | -0.006 | -0.004 |
-| ripple, stretch (dB) | extracted core | 0.3 | 0.066 | 0.097 | 0.034 |
-| wake_settling, worst of three parts (us) | extracted core | 5 | 1.93 | 2.12 | 1.88 |
-| wake_40mv, project row, -40 / 85 C (us) | extracted core | 5 | 2.12 / 2.08 | 2.52 / 2.38 | 1.78 / 1.84 |
-| wake_200mv, project row, -40 / 85 C (us) | extracted core | 5 | 1.72 / 2.08 | 2.57 / 2.43 | 1.47 / 1.88 |
-| power_down_current (uA) | extracted core | 1 | 0.010 | 0.0006 | 0.46 |
-| active_power (mW) | extracted core | 0.6 | 0.275 | | |
-| amplifier_stability, phase margin (deg) | extracted core | 60 | 88 | 79 | 110 |
-| amplifier_stability_hold, project row, open (deg) | extracted core | 60 | 40 | 44 | 30 |
-| reference_startup, latest of reference, op-amp tail and DAC MSB (us) | extracted core | 1 | 0.77 | 0.74 | 0.84 |
-| trimmed_offset, worst of 30 samples | extracted core | 0.5 | 0.22 | | |
-| untrimmed_offset, 3 sigma of 30 samples, stretch (mV) | extracted core | none | 2.16 | | |
-| error_40mv_vcm, project row, read at vcm 0.65 and 0.75 V (dB) | extracted core | -2 to 2 | +0.11 | +0.93 | -0.33 |
-| mismatch_temp_error, project row, 8 samples at -40 and 85 C (dB) | extracted core | -2 to 2 | -1.01 to +0.97 | | |
-| mismatch_temp_offset, project row, 8 samples at -40 and 85 C, open | extracted core | 0.5 | 0.57 | | |
+| function_tt: 100 mV peak, 10 MHz, trimmed (dB) | extracted core | -1 to 1 | +0.04 | | |
+| function (dB) | extracted core | -2 to 2 | +0.04 | +0.49 | -0.57 |
+| error_40mv, -40 / 85 C (dB) | extracted core | -2 to 2 | +0.58 / -0.28 | +0.44 / -0.40 | +0.62 / -0.24 |
+| error_89mv, -40 / 85 C (dB) | extracted core | -2 to 2 | +0.56 / -0.49 | +0.48 / -0.54 | +0.55 / -0.55 |
+| error_200mv, -40 / 85 C (dB) | extracted core | -2 to 2 | +0.65 / -0.51 | +0.72 / -0.53 | +0.62 / -0.60 |
+| two_tone (dB) | extracted core | -0.5 to 0.5 | +0.009 | +0.019 | +0.004 |
+| frequency_response, 100 against 10 MHz (dB) | extracted core | -1 to 1 | -0.005 | -0.005 | -0.004 |
+| ripple, stretch (dB) | extracted core | 0.3 | 0.064 | 0.094 | 0.033 |
+| wake_settling, worst of three parts (us) | extracted core | 5 | 2.08 | 2.32 | 2.04 |
+| wake_40mv, project row, -40 / 85 C (us) | extracted core | 5 | 2.12 / 2.53 | 2.47 / 2.74 | 1.82 / 2.30 |
+| wake_200mv, project row, -40 / 85 C (us) | extracted core | 5 | 1.97 / 2.24 | 2.82 / 2.63 | 1.62 / 1.99 |
+| power_down_current (uA) | extracted core | 1 | 0.010 | 0.0007 | 0.46 |
+| active_power (mW) | extracted core | 0.6 | 0.287 | | |
+| amplifier_stability, phase margin (deg) | extracted core | 60 | 88 | 79 | 112 |
+| amplifier_stability_hold, project row, open (deg) | extracted core | 60 | 39 | 44 | 28 |
+| reference_startup, latest of reference, op-amp tail and DAC MSB (us) | extracted core | 1 | 0.34 | 0.35 | 0.59 |
+| dac_bit_before_hold, project row, hold fall less DAC MSB settling (us) | extracted core | 0 or more | 0.41 | 0.42 | 0.38 |
+| trimmed_offset, worst of 30 samples | extracted core | 0.5 | 0.24 | | |
+| untrimmed_offset, 3 sigma of 30 samples, stretch (mV) | extracted core | none | -2.40 / +2.79 | | |
+| error_40mv_vcm, project row, read at vcm 0.65 and 0.75 V (dB) | extracted core | -2 to 2 | +0.14 | +0.44 | -0.26 |
+| mismatch_temp_error, project row, 8 samples at -40 and 85 C (dB) | extracted core | -2 to 2 | -0.87 to +0.87 | | |
+| mismatch_temp_offset, project row, 8 samples at -40 and 85 C, open | extracted core | 0.5 | 0.62 | | |
 | core_squarer, vs_sig - vs_rep at 100 mV DC (mV) | extracted core | 5 to 11 | 7.62 | 9.48 | 6.40 |
-| output_noise, project row, 1 Hz to 10 MHz (mV rms) | extracted core | 1 | 0.708 | 0.628 | 0.751 |
-| model_agreement, 100 mV peak, 10 MHz (dB) | model against extracted core | -0.5 to 0.5 | -0.009 | -0.071 | -0.009 |
-| model_k, project row, K at gain code 8 (V/V^2) | extracted core | 16 to 25 | 19.91 | 19.55 | 20.37 |
+| output_noise, project row, 1 Hz to 10 MHz (mV rms) | extracted core | 1 | 0.716 | 0.637 | 0.771 |
+| model_agreement, 100 mV peak, 10 MHz (dB) | model against extracted core | -0.5 to 0.5 | -0.009 | -0.043 | -0.010 |
+| model_k, project row, K at gain code 8 (V/V^2) | extracted core | 16 to 25 | 19.56 | 19.94 | 19.33 |
 | logic_bench, failures | RTL and netlist | 0 | 0 | | |
 | logic_reset, unknown outputs | RTL and netlist | 0 | 0 | | |
 | logic_slack_slow, logic_slack_fast (ns) | routed logic | 0 or more | 40.34 slow, 40.14 fast | | |
 | logic_routing, violations | routed logic | 0 | 0 | | |
 
-The datasheet (doc/datasheet.rst) gives every figure with its condition and source. The drawn core has no DRC error and matches its schematic in LVS. The
-project's kit-rule script measures every N+ area outside a well within 6.58 um
-of a substrate tie (LU.b, 20 um) and finds no wide-line spacing error. The
-stretch rows of error within 1 dB are met except error_200mv_stretch at the
-slow corner and -40 C (+1.19 dB). The rows still open, amplifier_stability_hold
-and mismatch_temp_offset, stand in signoff/pending with the misses of the
-records below.
+Every stretch row of error within 1 dB is met at every corner and at -40 and
+85 C. The aim of 0.5 dB is not yet met, with +0.72 dB at slow and -40 C the
+worst. The trim picks gain codes 8 to 9 at the three corners. The datasheet
+(doc/datasheet.rst) gives every figure with its condition and source. The
+drawn core has no DRC error and matches its schematic in LVS. The project's
+kit-rule script measures every N+ area outside a well within 6.58 um of a
+substrate tie (LU.b, 20 um) and finds no wide-line spacing error.
 
-Two records outside CI are in doc/records. The mismatch-over-temperature
-record (commit 04096c3, 30 samples at each corner) keeps every error within
--1.46 to +1.27 dB, and 25 of its 180 offset ratios are over 0.5, up to 0.97 at
-fast and 85 C. The crossings record (commit 04096c3) lists the blocks that miss
-a limit at the crossings of the specification's ranges.
+signoff/rmsdet_crossings.toml runs the detector at three corners that cross
+the specification's ranges: fast_hot_low (ff, bcs passives, 1.08 V, 85 C, vcm
+0.75 V), ss_bcs (ss, bcs passives, 1.08 V, -40 C, vcm 0.65 V) and ff_wcs (ff,
+wcs passives, 1.32 V, -40 C, vcm 0.75 V). Its rows are the project's, and the
+rows of overdrive, steering, trim range and correction drift are read at -40
+and 85 C. The table below gives the same CI run.
+
+| Row | Limit | fast_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| function, 100 mV peak, trimmed (dB) | -2 to 2 | -0.69 | +0.60 | +0.44 |
+| gain_code at 27 C | 2 to 13 | 7 | 11 | 6 |
+| vov, -40 / 85 C (mV), open | 150 to 200 | 142.9 / 169.3 | 162.8 / 191.6 | 146.5 / 169.6 |
+| steer, -40 / 85 C (mV) | 200 or more | 202.2 / 239.4 | 230.3 / 271.0 | 207.2 / 239.9 |
+| trim_range at the squarer, -40 / 85 C (mV) | 16 or more | 17.94 / 17.90 | 21.61 / 22.54 | 18.43 / 17.37 |
+| correction_drift, -40 / 85 C (%), open | -2 to 2 | -0.21 / -0.46 | -1.71 / +2.56 | +3.00 / -2.93 |
+| opamp_margin, detector loop (deg) | 60 or more | 115 | 71 | 86 |
+| startup (us) | 1 | 0.59 | 0.39 | 0.51 |
+| dac_bit_before_hold (us) | 0 or more | 0.07 | 0.14 | 0.18 |
+
+The rows still open, amplifier_stability_hold, mismatch_temp_offset and the
+crossing rows vov and correction_drift, stand in signoff/pending with their
+reasons and attempts, as does the CI time.
+
+Two records outside CI are in doc/records, both made on commit 02c3edc, whose
+circuit is that of the CI run. The mismatch-over-temperature record (30
+samples at each corner) keeps every error within -1.18 to +1.06 dB, and 16 of
+its 180 offset ratios are over 0.5, up to 0.85 at fast and -40 C. The
+crossings record lists the blocks that miss a limit at eleven crossings of the
+specification's ranges.
 
 ## 4 Set-up
 
