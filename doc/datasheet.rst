@@ -252,22 +252,23 @@ the DC-fitted compression overshoots toward 200 mV.
 =========================================
 
 The error after the 27 C trim stays within -0.60 to +0.72 dB at every corner,
-amplitude and end of the temperature range (CI run of commit bfe2cba). It is
+amplitude and end of the temperature range (CI run of commit bfe2cba,
+extracted core). It is
 positive at -40 C and negative at 85 C, as K at tap 0 still moves by +0.43 to
 +0.55 dB at -40 C and -0.50 to -0.58 dB at 85 C at the crossings (crossings
 record of 02c3edc). Between the ends the error moves monotonically.
 At -10 C it lies within +0.26 to +0.43 dB and at 55 C within -0.03 to
 -0.27 dB at the three corners and amplitudes (error bench,
 `signoff sim signoff/rmsdet.toml error --corner tt,slow,fast --at temp=-10,55`
-on a scratch copy with the circuit of commit 02c3edc).
+on a scratch copy with the circuit of commit 02c3edc, extracted core).
 
 .. image:: plots/rmsdet_error.png
 
 Over 30 mismatch samples at each corner, trimmed at 27 C and read at -40 and
 85 C, the error stays within -1.18 to +1.06 dB. The zero-input reading then
 moves by 1.9 to 2.3 mV (one sigma, -40 to 85 C), and 16 of the 180 offset
-ratios exceed 0.5 (`make mismatch-temperature` on commit 02c3edc, recorded in
-the mismatch-over-temperature record).
+ratios exceed 0.5 (`make mismatch-temperature` on commit 02c3edc, schematic,
+recorded in the mismatch-over-temperature record).
 
 8 Wake
 ======
@@ -275,7 +276,7 @@ the mismatch-over-temperature record).
 The reading settles with the averaging time constant once the op-amp leaves
 its hold, 0.59 to 0.72 us after en at the three corners, by which time the
 offset DAC's bits are within 2 % of their final current (startup deck, CI run
-of commit bfe2cba). The plot shows the nominal part at the slow corner, whose
+of commit bfe2cba, extracted core). The plot shows the nominal part at the slow corner, whose
 wake is the longest.
 
 .. image:: plots/rmsdet_wake_slow.png
@@ -295,7 +296,7 @@ The output noise of vout - vzero from 1 Hz to 10 MHz is 0.716 mV rms at tt,
 0.637 mV at slow and 0.771 mV at fast, against 1 mV, a quarter of the
 20 mV-peak reading. The figure comes from .noise of the whole detector at its
 operating point, with zero input, nominal codes and the rated load (noise
-bench, CI run of commit bfe2cba). The detector is not clocked, so .noise
+bench, CI run of commit bfe2cba, extracted core). The detector is not clocked, so .noise
 covers it. The rppd resistors make their thermal noise in .noise, which a
 test of one resistor against 4kTR shows.
 
@@ -321,7 +322,7 @@ White, all sources                          535
 ========
 
 The detector draws 0.287 mW at tt from 1.20 V with zero input (CI run of
-commit bfe2cba), of which the offset DAC takes 17.5 uA. In power-down
+commit bfe2cba, extracted core), of which the offset DAC takes 17.5 uA. In power-down
 it draws 0.010 uA at tt and 0.46 uA at fast, 85 C and 1.32 V.
 
 12 Drawn core
@@ -389,7 +390,8 @@ bcs passives, 1.08 V, 85 C, vcm 0.75 V), ss_bcs (ss, bcs passives, 1.08 V,
 -40 C, vcm 0.65 V) and ff_wcs (ff, wcs passives, 1.32 V, -40 C, vcm 0.75 V).
 The overdrive, steering, trim range and correction drift are read at -40 and
 85 C, each at its corner's process, passives and supply. The table below
-gives the CI run of commit bfe2cba. A value marked (x) misses its limit and
+gives the CI run of commit bfe2cba, with the drawn core extracted. A value
+marked (x) misses its limit and
 stands in signoff/pending.
 
 ==============================  ==========  ====================  ====================  ====================

@@ -121,7 +121,8 @@ the specification's ranges: fast_hot_low (ff, bcs passives, 1.08 V, 85 C, vcm
 0.75 V), ss_bcs (ss, bcs passives, 1.08 V, -40 C, vcm 0.65 V) and ff_wcs (ff,
 wcs passives, 1.32 V, -40 C, vcm 0.75 V). Its rows are the project's, and the
 rows of overdrive, steering, trim range and correction drift are read at -40
-and 85 C. The table below gives the same CI run.
+and 85 C. The table below gives the same CI run, with the drawn core extracted
+and the other blocks from their schematics.
 
 | Row | Limit | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|
@@ -140,7 +141,8 @@ crossing rows vov and correction_drift, stand in signoff/pending with their
 reasons and attempts, as does the CI time.
 
 Two records outside CI are in doc/records, both made on commit 02c3edc, whose
-circuit is that of the CI run. The mismatch-over-temperature record (30
+circuit is that of the CI run. Both simulate schematics with no layout
+extracted. The mismatch-over-temperature record (30
 samples at each corner) keeps every error within -1.18 to +1.06 dB, and 16 of
 its 180 offset ratios are over 0.5, up to 0.85 at fast and -40 C. The
 crossings record lists the blocks that miss a limit at eleven crossings of the
