@@ -111,15 +111,17 @@ XTN0    tn0      tap[0]   bus_n    vss      sg13_lv_nmos w=2u     l=0.13u
 * it ramps up after en.
 *
 * While the op-amp wakes (hold high), its inputs leave the tap buses and it
-* runs as a follower of vzero, so vout never rails and C2n charges to exactly
-* its zero-reading state through the network. The inputs then return to the
-* buses, break before make, at nearly equal potentials, so no charge crosses
-* C2n and the reading rises from zero.
+* runs as a follower of vzero, so C2n charges to its zero-reading state
+* through the network. vout stays within 30 mV of vss for the first 0.2 us,
+* while the op-amp's bias comes up, and is within 2 mV of vzero before hold
+* falls. The inputs then return to the buses, break before make, at nearly
+* equal potentials, so little charge crosses C2n and the reading rises from
+* zero.
 XDCp    tp0      en_off   vss      vss      sg13_lv_nmos w=1u     l=0.13u
 XDCn    tn0      en_off   vss      vss      sg13_lv_nmos w=1u     l=0.13u
 XRSP    bus_p    run      amp_p    vss      sg13_lv_nmos w=2u     l=0.13u
 XRSN    bus_n    run      amp_n    vss      sg13_lv_nmos w=2u     l=0.13u
-XHSP    vzero    hold     amp_p    vss      sg13_lv_nmos w=1u     l=0.13u             ; gate load only on vzero
+XHSP    vzero    hold     amp_p    vss      sg13_lv_nmos w=1u     l=0.13u             ; pair gate on vzero: no DC load, but a 30 to 60 mV lift 0.1 us after en
 XHSN    vout     hold     amp_n    vss      sg13_lv_nmos w=1u     l=0.13u
 XIRP    run      hold     vdd      vdd      sg13_lv_pmos w=0.5u   l=2u                ; slow, so run lags hold
 XIRN    run      hold     vss      vss      sg13_lv_nmos w=0.5u   l=2u

@@ -16,7 +16,7 @@
 
 .param vref     = 0.30
 .param rsource  = 2k
-.param ibias    = 10u
+.param ibias    = 5u
 .param vstep    = '0.1*(rsource + 12k)/300k'
 .param tedge    = 100p
 .param ten      = 8u
@@ -194,6 +194,16 @@ let swing_low_err_mv  = err_low - err_zero
 let swing_high_err_mv = err_high - err_zero
 print swing_low_err_mv swing_high_err_mv
 
+* The 1 GH breaks and 1 F drives of the open-loop, differential and
+* common-mode copies make the transient too stiff for ngspice once the pair is
+* drawn in units (time step too small at the start and at en); the transient
+* closes them, and none of its figures reads those copies.
+alter lbrk = 1e-9
+alter cbrk = 1e-12
+alter ld = 1e-9
+alter cd = 1e-12
+alter lc = 1e-9
+alter cc = 1e-12
 tran 2n 18u 0 5n
 let gap   = abs(v(w_out) - v(r_out))
 let ierr  = abs(v(xw.inp) - v(w_fb))
