@@ -95,7 +95,7 @@ MISMATCH_OUT      := $(RECORDS)/mismatch_temperature
 MISMATCH_RUN      := signoff sim signoff/rmsdet.toml mismatch_temp --corner $(MISMATCH_CORNERS) \
                      --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out $(MISMATCH_OUT)
 
-mismatch-temperature: ctrl
+mismatch-temperature: ctrl layout
 	mkdir -p $(RECORDS)
 	{ git rev-parse HEAD; git status --porcelain; } > $(MISMATCH_OUT).git
 	status=0; $(MISMATCH_RUN) || status=$$?; \
