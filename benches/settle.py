@@ -9,6 +9,12 @@ of one replica device, which moves the replica source node by about 3 mV, and
 are trimmed at 27 C before the wake. The finger is found in the schematic and
 in the extracted core alike. One run covers every amplitude, so the trims and
 the zero-input readings are shared.
+
+Two more parts at nominal codes wake at 40 and 100 mV, where a hand-over
+error of a millivolt is a large share of the 0.5 dB band: one after a sleep of
+only 150 ns, and one whose hold timer is 3 sigma short. The timer part widens
+the timer's current source, the PMOS from ready to vdd with its gate on ibias,
+by the timer's 3-sigma mismatch.
 """
 
 import re
@@ -33,6 +39,12 @@ OFFSET_PARTS = {
     "offset_pos": -0.75,     # vs_rep about 3 mV lower
 }
 
+# Hold-timer parts
+HAND_OVER_AMPLITUDES = ("40mv", "100mv")
+SHORT_SLEEP = 150e-9       # en low for this long just before WAKE
+TIMER_SOURCE = re.compile(r"^X\S+\s+ready\s+ibias\s+vdd\s+vdd\s+sg13_lv_pmos\b.*$", re.M)
+TIMER_3SIGMA = 0.054       # 1.8 % one sigma: XMPR against XMPB 1.75 %, the XMH1 threshold 0.3 %
+
 
 def offset_part(detector, name, change_um):
     """A copy whose first replica finger is wider or narrower by change_um."""
@@ -47,9 +59,25 @@ def offset_part(detector, name, change_um):
     return detector.variant(name, line, changed)
 
 
-def wake(detector, gain, offset, temp, zero, amplitude, name):
+def timer_part(detector, name, change):
+    """A copy whose hold-timer source is wider by the fraction change."""
+    source = TIMER_SOURCE.search(detector.netlist)
+    if source is None:
+        raise RuntimeError("the netlist holds no PMOS from ready to vdd with its gate on ibias")
+    line = source.group(0)
+    width = WIDTH.search(line)
+    if width is None:
+        raise RuntimeError(f"the timer source {line!r} gives no width in um")
+    changed = WIDTH.sub(f"w={float(width.group(1)) * (1 + change):.4g}u", line, count=1)
+    return detector.variant(name, line, changed)
+
+
+def wake(detector, gain, offset, temp, zero, amplitude, name, sleep=None):
     """Time from en to a reading within 0.5 dB of its final value."""
     enable = f"PWL(0 0 {WAKE:g} 0 {WAKE + 1e-9:g} {{vdd}})"
+    if sleep is not None:
+        # awake from the start, asleep for the last stretch before WAKE
+        enable = f"PWL(0 {{vdd}} {WAKE - sleep:g} {{vdd}} {WAKE - sleep + 1e-9:g} 0 {WAKE:g} 0 {WAKE + 1e-9:g} {{vdd}})"
     time, (vout, vzero) = detector.tone([(amplitude, TONE_FREQUENCY)], gain, offset, temp, STOP, STEP,
                                         name=f"wake_{name}", enable=enable)
     reading = [a - b - zero for a, b in zip(vout, vzero)]
@@ -60,16 +88,21 @@ def wake(detector, gain, offset, temp, zero, amplitude, name):
     return settle
 
 
-def wakes(detector, gain, offset, temp, part, times):
-    zero = detector.reading_dc(0.0, gain, offset, temp=temp)
-    for level, amplitude in AMPLITUDES.items():
-        times[level].append(wake(detector, gain, offset, temp, zero, amplitude, f"{part}_{level}"))
+def wakes(detector, gain, offset, temp, part, times, levels=AMPLITUDES, zero=None, sleep=None):
+    if zero is None:
+        zero = detector.reading_dc(0.0, gain, offset, temp=temp)
+    for level in levels:
+        times[level].append(wake(detector, gain, offset, temp, zero, AMPLITUDES[level], f"{part}_{level}", sleep))
+    return zero
 
 
 def bench(detector):
     temp = row_temp()
     times = {level: [] for level in AMPLITUDES}
-    wakes(detector, NOMINAL_GAIN, NOMINAL_OFFSET, temp, "nominal", times)
+    zero = wakes(detector, NOMINAL_GAIN, NOMINAL_OFFSET, temp, "nominal", times)
+    wakes(detector, NOMINAL_GAIN, NOMINAL_OFFSET, temp, "short_sleep", times, HAND_OVER_AMPLITUDES, zero, SHORT_SLEEP)
+    timer = timer_part(detector, "timer_short", TIMER_3SIGMA)
+    wakes(timer, NOMINAL_GAIN, NOMINAL_OFFSET, temp, "timer_short", times, HAND_OVER_AMPLITUDES)
     for name, change in OFFSET_PARTS.items():
         part = offset_part(detector, name, change)
         squarer = part.dc(0.0, NOMINAL_GAIN, NOMINAL_OFFSET, TRIM_TEMP, SQUARER)["squarer"]

@@ -141,10 +141,11 @@ XMSKB  sinkb  enb    vss    vss   sg13_lv_nmos w=0.5u l=0.13u
 * Wake hold
 * ------------------------------------------------------------------------------
 * hold stays high until a copy of the op-amp bias has charged XCR to the
-* threshold of XMH1, 0.55 to 0.82 us after en at the corners. By then the
-* follower is within 2 mV of vzero, with 14 to 23 % of the hold to spare (the
-* settle bench's long-hold runs), and the offset DAC's bits are within 2 % of
-* final. The timer current falls with temperature as the op-amp's bias does,
+* threshold of XMH1, 0.60 to 0.89 us after en at the corners and at -40 and
+* 85 C. By then the follower is within 2 mV of vzero, with 21 to 29 % of the
+* hold to spare there and 17 % or more at the crossing corners
+* (doc/failures/wake-hand-over.md), and the offset DAC's bits are within 2 %
+* of final. The timer current falls with temperature as the op-amp's bias does,
 * and the follower slows with it. XMH1 switches at 0.34 to 0.39 V, and falls
 * by only 0.05 V from -40 to 85 C, so the hold lengthens with temperature as
 * the follower's settling does. With a weak pull-up, whose threshold followed
@@ -157,7 +158,7 @@ XMSKB  sinkb  enb    vss    vss   sg13_lv_nmos w=0.5u l=0.13u
 * XCR less. 3 sigma, 5.4 %, is inside the spare.
 
 XMPR   ready  ibias  vdd    vdd   sg13_lv_pmos w=2u   l=3u        ; 0.83 uA, 6 um2 for matching
-XCR    ready  vss                 cap_cmim     w=30.5u l=30.5u     ; 1.40 pF
+XCR    ready  vss                 cap_cmim     w=32.1u l=32.1u     ; 1.55 pF
 XMRR   ready  enb    vss    vss   sg13_lv_nmos w=1u   l=0.13u     ; cleared in power-down
 XMH1P  hold1  ready  vdd    vdd   sg13_lv_pmos w=1u   l=2u        ; with XMH1N, threshold 0.26 to 0.36 vdd
 XMH1N  hold1  ready  vss    vss   sg13_lv_nmos w=2u   l=1u        ; 2 um2, 2.8 mV threshold sigma

@@ -118,6 +118,12 @@ drawn core is extracted with one instance for each unit.
   sinks and mirror as single instances; it ran with sinks and mirror in units
   and the pair as one instance. The tail floats in power-down, and holding
   it would change the wake, which was not tried here.
+- Attempt 3, taken with the hand-over fix of doc/failures/wake-hand-over.md:
+  the pair is ten 20u/1u ng=2 units a side. The tail, the fold nodes and the
+  nodes between the sink rows are now held at vss in power-down. The block
+  bench still stopped, on the nodes of its open-loop and common-mode copies,
+  whose 1 GH breaks and 1 F drives made the transient too stiff; the bench
+  now closes them before its transient, and runs at every crossing.
 
 ## 5 Records
 
@@ -132,7 +138,34 @@ drawn core is extracted with one instance for each unit.
 
 The worst error stays inside -2 to 2 dB in every record after 56f8042.
 
-## 6 Still open
+## 6 What is left after attempt 3
+
+`signoff sim signoff/rmsdet.toml mismatch_temp --corner tt --samples 8 -j 4`
+on the tree of 98f0fec gave 2 of 16 values over 0.5 (0.604 for sample 4 and
+0.552 for sample 6, both at -40 C). The zero reading moves from -40 to 85 C
+by +1.85 mV on average and 1.06 mV one sigma, against 1.99 mV one sigma for
+the first 16 samples of the record of 6e56f6e.
+
+A share of the move is in the design itself, not in its mismatch. The zero-
+input deck of each sample was rerun at -40, 27 and 85 C at the sample's
+trimmed code, with the kit's mismatch turned off (mm_ok=0) in every block or
+in every block but the op-amp:
+
+| Sample, code | Move from 27 C, all mismatch (mV) | No mismatch (mV) | Op-amp mismatch alone (mV) |
+|---|---|---|---|
+| 4, 253 | -1.84 / +1.62 | -0.64 / +0.73 | -0.92 / +0.92 |
+| 2, 241 | -0.92 / +0.73 | -2.08 / +1.97 | -2.04 / +1.86 |
+| 6, 226 | -2.10 / +1.29 | -3.89 / +3.53 | -4.10 / +3.99 |
+
+With no mismatch, a part held at a code away from 256 keeps the DAC's whole
+correction, 28 mV at code 241 and 59 mV at 226, which moves by 3.3 to 3.6 %
+from 27 C at each end. The op-amp's own mismatch adds 0.2 mV or less at each
+end to sample 4 and, at the other two, moves the reading within 0.4 mV of the
+no-mismatch part. The correction drift of the offset DAC, listed in
+signoff/pending as rmsdet_crossings:spec:correction_drift
+(doc/failures/dac-correction-drift.md), is now the larger share.
+
+## 7 Still open
 
 After attempt 2, 25 of the 180 values of the record of 04096c3 still read an
 offset ratio over 0.5, up to 0.967 at fast and 85 C, and mismatch_temp_offset
