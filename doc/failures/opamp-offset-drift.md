@@ -159,9 +159,9 @@ in every block but the op-amp:
 
 With no mismatch, a part held at a code away from 256 keeps the DAC's whole
 correction, 28 mV at code 241 and 59 mV at 226, which moves by 3.3 to 3.6 %
-from 27 C at each end. The op-amp's own mismatch adds 0.2 mV or less at each
-end to sample 4 and, at the other two, moves the reading within 0.4 mV of the
-no-mismatch part. The correction drift of the offset DAC, listed in
+from 27 C at each end. The op-amp's own mismatch adds up to 0.3 mV at each
+end to sample 4 and, at the other two, keeps the move within 0.5 mV of the
+no-mismatch part's. The correction drift of the offset DAC, listed in
 signoff/pending as rmsdet_crossings:spec:correction_drift
 (doc/failures/dac-correction-drift.md), is now the larger share.
 
