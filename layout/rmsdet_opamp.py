@@ -71,6 +71,7 @@ VIA1      = (19, 0)
 VIA2      = (29, 0)
 METAL3    = (30, 0)
 NWELL     = (31, 0)
+METAL4    = (50, 0)
 METAL5    = (67, 0)
 TOPMETAL1 = (126, 0)
 LABEL     = 25
@@ -126,12 +127,6 @@ def tap(left, bottom, right, top_, p_plus=True):
     rect(METAL1, left, bottom, right, top_)
 
 
-def stack(x, y, upper):
-    """Kit via stack from Metal3 up to Metal5 or TopMetal1, centred at (x, y)."""
-    cell = layout.create_cell("via_stack", "SG13_dev", {"b_layer": "Metal3", "t_layer": upper})
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(grid(x), grid(y)))))
-
-
 cells = {}
 
 
@@ -141,6 +136,12 @@ def pcell(kind, **parameters):
     if key not in cells:
         cells[key] = layout.create_cell(kind, "SG13_dev", parameters)
     return cells[key]
+
+
+def stack(x, y, lower, upper):
+    """Kit via stack between two metals, centred at (x, y)."""
+    cell = pcell("via_stack", b_layer=lower, t_layer=upper)
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(grid(x), grid(y)))))
 
 
 def width(name):
@@ -235,19 +236,19 @@ def bus_field(nets, y):
     return rails, y
 
 
-def row(y, items, rail):
-    """Place (name, drain, gate, source) devices ending at RIGHT; return the row's top and left."""
+def row(y, items, rail, resistors=()):
+    """Place (name, drain, gate, source) devices ending at RIGHT, and (name, ends)
+    resistors left of them; return the row's top and left."""
     drains = [rail]
-    for name, drain, gate, source in items:
-        for net in (source, drain):
-            if net and net not in drains:
-                drains.append(net)
+    for net in [net for name, drain, gate, source in items for net in (source, drain)] + \
+            [net for name, ends in resistors for net in ends]:
+        if net and net not in drains:
+            drains.append(net)
     rails, y = bus_field(drains, y)
     device_y = y + 0.6
 
     spaces = [GAP if name in ARRAYS and after[0] in ARRAYS else SPACE for (name, *_), after in zip(items, items[1:])]
     x = left = RIGHT - sum(width(name) for name, *_ in items) - sum(spaces)
-    assert left > 1.0, "a row is wider than RIGHT allows"
     units = []
     for (name, drain, gate, source), space in zip(items, spaces + [0]):
         unit = Mos(name, x, device_y)
@@ -268,7 +269,26 @@ def row(y, items, rail):
         for index, strip in enumerate(unit.strips):
             unit.strip_to(strip, rails[drain if index % 2 else source])
         unit.gate_to(gate_rails[gate])
+
+    for name, ends in resistors:
+        length = float(RESISTOR[name][1][:-1]) + 1.22
+        left -= SPACE + length
+        resistor(name, left, device_y, ends, rails)
+    assert left > 1.0, "a row is wider than RIGHT allows"
     return top_y, left
+
+
+def resistor(name, x, y, nets, rails):
+    """rppd along x, with each end's Metal1 dropped to its bus."""
+    w, l = RESISTOR[name]
+    cell = pcell("rppd", w=w, l=l, b=0)
+    box = cell.dbbox()
+    place = db.DTrans(db.DTrans.R90, db.DVector(x + box.top, y - box.left))
+    top.insert(db.DCellInstArray(cell.cell_index(), place))
+    ends = sorted((place * shape.dbbox() for shape in cell.shapes(layout.layer(*METAL1)).each()), key=lambda b: b.left)
+    for end, net in zip(ends, nets):
+        rect(METAL1, end.left, rails[net].y - 0.2, end.right, end.top)
+        rails[net].via((end.left + end.right) / 2)
 
 
 def interleave(first, second, count):
@@ -292,7 +312,7 @@ def tap_row(net, y, well=None):
     return y + 0.5
 
 
-# Lower sink row, with the power-down switches between the rows
+# Lower sink row, and the switches that clear the nodes between the rows
 sink_lower = [(side, "sinka" if side == "XMN1A" else "sinkb", "vsink", "vss") for side in interleave("XMN1A", "XMN1B", 6)]
 y, _ = row(1.6, [("XMSKA", "sinka", "enb", "vss"), ("XMSKB", "sinkb", "enb", "vss"), dummy("XMN1A", "vss")]
            + sink_lower + [dummy("XMN1B", "vss")], "vss")
@@ -319,7 +339,8 @@ y = tap_row("vss", y + 2.0) + 0.6
 y, _ = row(y, [("XMST", "tail", "enb", "vss"), ("XMSO", "out", "enb", "vss"), ("XMSH", "sinkh", "hold", "vss"),
                ("XMSX", "cx", "hold", "out"), dummy("XMN1A", "vss"), ("XMN8", "out", "vsink", "vss"),
                ("XMN8H", "out", "vsink", "sinkh"), dummy("XMN1A", "vss"),
-               ("XMN2A", "pgate", "vcasn", "foldn"), ("XMN2B", "first", "vcasn", "foldp")], "vss")
+               ("XMN2A", "pgate", "vcasn", "foldn"), ("XMN2B", "first", "vcasn", "foldp")], "vss",
+               [("XRZ", ("first", "cz"))])
 y = tap_row("vss", y + 0.6)
 
 # Mirror, output stage and bias in one vdd well
@@ -341,88 +362,57 @@ wells["vdd"] = (min(well_left, left) - 1.3, well_bottom, RIGHT + 0.7, y + 0.6)
 # Hold timer NMOS
 y = tap_row("vss", y + 2.6) + 0.6
 y, _ = row(y, [("XMRR", "ready", "enb", "vss"), ("XMH1N", "hold1", "ready", "vss"),
-               ("XMH2N", "hold2", "hold1", "vss"), ("XMH3N", "hold", "hold2", "vss")], "vss")
-y = tap_row("vss", y + 0.6) + 1.0
+               ("XMH2N", "hold2", "hold1", "vss"), ("XMH3N", "hold", "hold2", "vss")], "vss",
+               [("XRB", ("vcasn", "vsink"))])
+y = tap_row("vss", y + 0.6)
+cells_top = y + 1.0
 
 
 # ------------------------------------------------------------------------------
-# Resistors and capacitors
+# Capacitors
 # ------------------------------------------------------------------------------
-# Resistors are drawn along x, with each end's Metal1 dropped to a bus below.
-# A capacitor's bottom plate leaves on a Metal5 tab and its top plate on a
-# TopMetal1 tab, each through a kit via stack to Metal3, which drops to its
-# bus.
-
-def resistor(name, x, y, nets, rails):
-    w, l = RESISTOR[name]
-    cell = pcell("rppd", w=w, l=l, b=0)
-    box = cell.dbbox()
-    place = db.DTrans(db.DTrans.R90, db.DVector(x + box.top, y - box.left))
-    top.insert(db.DCellInstArray(cell.cell_index(), place))
-    ends = sorted((place * shape.dbbox() for shape in cell.shapes(layout.layer(*METAL1)).each()), key=lambda b: b.left)
-    for end, net in zip(ends, nets):
-        rect(METAL1, end.left, rails[net].y - 0.2, end.right, end.top)
-        rails[net].via((end.left + end.right) / 2)
-    return x + box.height()
+# The capacitors are stacked over the right of the rows, their plates right-
+# aligned at RIGHT. The bottom plate leaves on a Metal5 tab and the top plate
+# on a TopMetal1 tab, each through a kit via stack down to Metal4, which runs
+# right to the net's riser.
+hookups = []      # (net, y, x of the via stack)
 
 
-def capacitor(name, x, y, plate, bottom_plate, rails):
+def capacitor(name, y, plate, bottom_plate):
     size = CAPACITOR[name]
     side = float(size[:-1])
+    x = RIGHT - side - 1.2
     cell = pcell("cmim", w=size, l=size)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x + 0.6, y))))
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x + 0.6, y + 0.6))))
 
-    bottom_x = x + 2.0
-    rect(METAL5, bottom_x - 0.5, y - 2.2, bottom_x + 0.5, y - 0.5)
-    stack(bottom_x, y - 1.8, "Metal5")
-    rect(METAL3, bottom_x - 0.25, rails[bottom_plate].y, bottom_x + 0.25, y - 1.8)
-    rails[bottom_plate].via(bottom_x)
-    via(bottom_x, rails[bottom_plate].y, 2)
+    rect(METAL5, RIGHT - 0.5, y + 1.0, RIGHT + 1.5, y + 2.0)
+    stack(RIGHT + 0.9, y + 1.5, "Metal4", "Metal5")
+    hookups.append((bottom_plate, y + 1.5, RIGHT + 0.9))
 
-    top_x = x + side - 2.5
-    rect(TOPMETAL1, top_x - 0.82, y - 3.3, top_x + 0.82, y + 1.0)
-    stack(top_x, y - 2.5, "TopMetal1")
-    rect(METAL3, top_x - 0.25, rails[plate].y, top_x + 0.25, y - 2.5)
-    rails[plate].via(top_x)
-    via(top_x, rails[plate].y, 2)
-    return x + side + 1.2 + CAP_SPACE
+    rect(TOPMETAL1, RIGHT - 1.6, y + side - 3.0, RIGHT + 2.5, y + side - 1.0)
+    stack(RIGHT + 1.6, y + side - 2.0, "Metal4", "TopMetal1")
+    hookups.append((plate, y + side - 2.0, RIGHT + 1.6))
+    return y + side + 1.2 + CAP_SPACE
 
 
-# Hold capacitor and zero resistor
-rails, y = bus_field(["vss", "ready", "first", "cz"], y)
-row_y = y + 5.0
-x = RIGHT - (30.5 + 1.2) - 2.0 - 21.42
-x = resistor("XRZ", x, row_y, ("first", "cz"), rails) + 2.0
-capacitor("XCR", x, row_y, "ready", "vss", rails)
-y = row_y + 32.0
-
-# Miller capacitors
-rails, y = bus_field(["out", "cx", "cz"], y)
-row_y = y + 5.0
-x = RIGHT - (38.3 + 1.2) - CAP_SPACE - (34.6 + 1.2)
-x = capacitor("XCC", x, row_y, "cz", "out", rails)
-capacitor("XCX", x, row_y, "cz", "cx", rails)
-y = row_y + 39.5
-
-# Bias resistor
-rails, y = bus_field(["vcasn", "vsink"], y)
-resistor("XRB", RIGHT - 70.42, y + 1.5, ("vcasn", "vsink"), rails)
-cells_top = y + 3.0
+y = capacitor("XCR", 2.0, "ready", "vss")
+y = capacitor("XCX", y, "cz", "cx")
+y = capacitor("XCC", y, "cz", "out")
+assert y < cells_top + 1.0, "the capacitors reach above the rows"
 
 # ------------------------------------------------------------------------------
 # Channel
 # ------------------------------------------------------------------------------
 # One Metal3 riser a net joins the net's buses, the quiet nets nearest the
 # rows.
-nets = sorted({bus.net for bus in buses}, key=lambda net: (net not in QUIET, net))
+nets = sorted({bus.net for bus in buses} | {hookup[0] for hookup in hookups}, key=lambda net: (net not in QUIET, net))
 riser = {}
 x = CHANNEL
 for net in nets:
     riser[net] = x
     x += PITCH * (1.5 if net in QUIET else 1.0)
 RING = (-2.0, 0.0, x + 1.5, cells_top + 1.5)
-ring_bus = Bus("vss", RING[1] + 0.3)
-ring_bus.via(RING[0] + 0.6)
+Bus("vss", RING[1] + 0.3).via(RING[0] + 0.6)
 
 labelled = set()
 for bus in buses:
@@ -431,8 +421,11 @@ for bus in buses:
     if bus.net not in labelled:
         label(METAL2, bus.net, riser[bus.net] - 0.3, bus.y)
         labelled.add(bus.net)
+for net, hookup_y, x in hookups:
+    rect(METAL4, x, hookup_y - 0.25, riser[net] + 0.25, hookup_y + 0.25)
+    stack(riser[net], hookup_y, "Metal3", "Metal4")
 for net in nets:
-    levels = [bus.y for bus in buses if bus.net == net]
+    levels = [bus.y for bus in buses if bus.net == net] + [hookup_y for name, hookup_y, _ in hookups if name == net]
     rect(METAL3, riser[net] - 0.25, min(levels) - 0.25, riser[net] + 0.25, max(levels) + 0.25)
 
 # ------------------------------------------------------------------------------

@@ -165,10 +165,13 @@ Pass the tests (trim package and bench measurements):
 
     make test
 
-`make layout` draws the core into build/layout/rmsdet_core.gds, and
-`make kit-rules` measures the kit's rules LU.b and the wide-line spacings on
-it with the project's own script. signoff/rmsdet_core.toml signs the drawn
-core off on its own (DRC, LVS, extraction and a squarer row).
+`make layout` draws the core and the op-amp into build/layout/rmsdet_core.gds
+and build/layout/rmsdet_opamp.gds, and `make kit-rules` measures the kit's
+rules LU.b and the wide-line spacings on both with the project's own script.
+signoff/rmsdet_core.toml and signoff/rmsdet_opamp.toml sign the drawn blocks
+off on their own (DRC, LVS, extraction, and a squarer row for the core and an
+open-loop gain row for the op-amp). `make layout-plot` redraws their views in
+doc/plots.
 
 `make model` compiles the Verilog-A model (model/rmsdet.va) into
 build/model/rmsdet.osdi. `make logic` runs the logic's self-checking testbench
