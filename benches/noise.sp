@@ -23,12 +23,12 @@ Ven en_src 0 DC {vdd}
 * in their running state.
 op
 let iref_ua = abs(@n.xdut.xbias.xmo1.nsg13_lv_pmos[ids]) * 1e6
-let iamp_ua = abs(@n.xdut.xamp.xmpt.nsg13_lv_pmos[ids]) * 1e6
+let iamp_ua = abs(@n.xdut.xbias.xms5.nsg13_lv_nmos[ids]) * 1e6
 let hold_v = v(xdut.hold)
 let reading_mv = (v(vout) - v(vzero)) * 1e3
 set running = 0
 if iref_ua > 2
-  if iamp_ua > 4
+  if iamp_ua > 2
     if hold_v < 0.1
       set running = 1
     end

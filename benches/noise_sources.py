@@ -3,8 +3,10 @@
 # =============================================================================
 """Groups the integrated output noise of benches/noise.sp by block.
 
-Runs after each noise run, reads noise_totals.txt and run.log from $SIGNOFF_DIR
-and prints each group's share in uV rms.
+Runs after each noise run, reads noise_totals.txt, run.log and cells.spice from
+$SIGNOFF_DIR and prints each group's share in uV rms. The op-amp's input pair
+is found in cells.spice as the devices whose gate is on inp or inn, because the
+extracted op-amp numbers its devices afresh.
 """
 
 import math
@@ -15,6 +17,9 @@ from pathlib import Path
 
 TOTALS = "noise_totals.txt"
 LOG = "run.log"
+CELLS = "cells.spice"
+OPAMP = re.compile(r"^\.subckt\s+rmsdet_opamp\b(?P<body>.*?)^\.ends", re.M | re.S | re.I)
+PAIR_GATES = ("inp", "inn")
 KLU = re.compile(r"Using KLU", re.I)
 LINE = re.compile(r"^onoise_total(?:_(?P<name>.+?))?\s*=\s*(?P<value>\S+)\s*$")
 OTHER = re.compile(r"^inoise_total")
@@ -86,23 +91,39 @@ def sources(entries):
     return [(name, value) for name, value in entries if name not in parents]
 
 
-def group_of(name):
+def pair_prefixes(cells):
+    """Noise-name prefixes of the op-amp's pair devices in a cells netlist."""
+    match = OPAMP.search(cells)
+    if match is None:
+        raise NoiseError("the cells netlist holds no rmsdet_opamp subcircuit")
+    names = []
+    for line in match["body"].splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[0][0] in "xX" and fields[2].lower() in PAIR_GATES:
+            names.append(f"xdut.xamp.{fields[0].lower()}.")
+    if not names:
+        raise NoiseError("rmsdet_opamp holds no device with its gate on inp or inn")
+    return tuple(names)
+
+
+def group_of(name, groups=GROUPS):
     path = INSTANCE_PREFIX.sub("", name)
-    for group, prefixes in GROUPS:
+    for group, prefixes in groups:
         if path.startswith(prefixes):
             return group
     raise NoiseError(f"{name} belongs to no group")
 
 
-def summarise(text):
+def summarise(text, pair=None):
     """Root-sum-square of the sources by group, flicker and white, in V rms."""
     total, entries = parse(text)
     kept = sources(entries)
+    groups = GROUPS if pair is None else [("opamp_pair", pair)] + GROUPS[1:]
 
-    power = {group: 0.0 for group, _ in GROUPS}
+    power = {group: 0.0 for group, _ in groups}
     flicker = white = 0.0
     for name, value in kept:
-        power[group_of(name)] += value ** 2
+        power[group_of(name, groups)] += value ** 2
         if FLICKER.search(name):
             flicker += value ** 2
         else:
@@ -128,7 +149,7 @@ def main():
         # KLU gives wrong .noise results, so a run that used it has no figures.
         if KLU.search((Path(folder) / LOG).read_text()):
             raise NoiseError("ngspice solved the noise run with KLU")
-        figures = summarise(path.read_text())
+        figures = summarise(path.read_text(), pair_prefixes((Path(folder) / CELLS).read_text()))
     except (OSError, NoiseError) as error:
         print(f"{path}: {error}", file=sys.stderr)
         return 1

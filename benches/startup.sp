@@ -39,18 +39,21 @@ Xrtest     rtest   0       0      rppd w=0.5u l=58.80u
 .options method=gear reltol=1e-4 rshunt=1e12 itl1=500
 
 .control
-save @n.xdut_a.xbias.xmo1.nsg13_lv_pmos[ids] @n.xdut_a.xamp.xmpt.nsg13_lv_pmos[ids] @n.xdut_a.xdac.xb8.nsg13_lv_pmos[ids]
-save @n.xdut_b.xbias.xmo1.nsg13_lv_pmos[ids] @n.xdut_b.xamp.xmpt.nsg13_lv_pmos[ids] @n.xdut_b.xdac.xb8.nsg13_lv_pmos[ids]
+save @n.xdut_a.xbias.xmo1.nsg13_lv_pmos[ids] @n.xdut_a.xbias.xms5.nsg13_lv_nmos[ids] @n.xdut_a.xdac.xb8.nsg13_lv_pmos[ids]
+save @n.xdut_b.xbias.xmo1.nsg13_lv_pmos[ids] @n.xdut_b.xbias.xms5.nsg13_lv_nmos[ids] @n.xdut_b.xdac.xb8.nsg13_lv_pmos[ids]
 save @n.xdut_a.xbias.xms6.nsg13_lv_nmos[ids] v(xdut_a.hold) v(vdd_a)
 save i(vr)
 tran 2n 6u 0 2n
 
-* Reference (core mirror output), op-amp tail and DAC MSB current, each case
+* Reference (core mirror output), op-amp bias and DAC MSB current, each case.
+* The op-amp's share is its bias feed from rmsdet_bias, because the drawn
+* op-amp's devices are renumbered in its extraction, and its tail current
+* steps by design when hold falls and its inputs change over.
 let iref_a = abs(@n.xdut_a.xbias.xmo1.nsg13_lv_pmos[ids])
-let iamp_a = abs(@n.xdut_a.xamp.xmpt.nsg13_lv_pmos[ids])
+let iamp_a = abs(@n.xdut_a.xbias.xms5.nsg13_lv_nmos[ids])
 let ibit_a = abs(@n.xdut_a.xdac.xb8.nsg13_lv_pmos[ids])
 let iref_b = abs(@n.xdut_b.xbias.xmo1.nsg13_lv_pmos[ids])
-let iamp_b = abs(@n.xdut_b.xamp.xmpt.nsg13_lv_pmos[ids])
+let iamp_b = abs(@n.xdut_b.xbias.xms5.nsg13_lv_nmos[ids])
 let ibit_b = abs(@n.xdut_b.xdac.xb8.nsg13_lv_pmos[ids])
 let idac_a = abs(@n.xdut_a.xbias.xms6.nsg13_lv_nmos[ids])
 meas tran iref_a_end avg iref_a from=5u to=6u

@@ -112,11 +112,11 @@ XTN0    tn0      tap[0]   bus_n    vss      sg13_lv_nmos w=2u     l=0.13u
 *
 * While the op-amp wakes (hold high), its inputs leave the tap buses and it
 * runs as a follower of vzero, so C2n charges to its zero-reading state
-* through the network. vout stays within 30 mV of vss for the first 0.2 us,
-* while the op-amp's bias comes up, and is within 2 mV of vzero before hold
-* falls. The inputs then return to the buses, break before make, at nearly
-* equal potentials, so little charge crosses C2n and the reading rises from
-* zero.
+* through the network. vout can lift by 0.16 V in the first 50 ns and then
+* sits near vss while the first stage slews into the Miller capacitance, up to
+* 0.45 us after en; it is within 2 mV of vzero before hold falls. The inputs
+* then return to the buses, break before make, at nearly equal potentials,
+* and the reading rises from within a few mV of zero.
 XDCp    tp0      en_off   vss      vss      sg13_lv_nmos w=1u     l=0.13u
 XDCn    tn0      en_off   vss      vss      sg13_lv_nmos w=1u     l=0.13u
 XRSP    bus_p    run      amp_p    vss      sg13_lv_nmos w=2u     l=0.13u

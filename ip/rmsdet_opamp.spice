@@ -7,9 +7,10 @@
 * sits at the mirror's own diode voltage and the systematic offset stays small.
 *
 * While hold is high the op-amp wakes as a follower of vzero, a loop with 27
-* times the feedback factor of the running one. For that loop the output sink
-* doubles and 1.8 pF joins the Miller capacitor, which together hold 65 deg or
-* more at every corner; the running loop keeps its own compensation.
+* times the feedback factor of the running one. For that loop 1.8 pF joins the
+* Miller capacitor. The output stage runs at 45 uA in both modes, for the gm
+* that the follower's second pole needs at fast corners: switched off as hold
+* fell, its extra sink kicked vout by 45 mV while the inputs changed over.
 
 .subckt rmsdet_opamp vdd vss en enb ibias inp inn out hold
 
@@ -109,10 +110,9 @@ XMP3B5 first  pgate  vdd    vdd   sg13_lv_pmos w=4u   l=1u  ng=1
 * Output stage and compensation
 * ------------------------------------------------------------------------------
 
-XMP7   out    first  vdd    vdd   sg13_lv_pmos w=96u  l=1u  ng=24 ; 6 fingers a sink unit, as XMP3A, gm for the output pole
-XMN8   out    vsink  vss    vss   sg13_lv_nmos w=8u   l=3u  ng=4  ; 20 uA, 4 sink units, 60 deg running at every corner
-XMN8H  out    vsink  sinkh  vss   sg13_lv_nmos w=10u  l=3u  ng=5  ; 25 uA more while hold is high: gm of XMP7 for the follower's pole
-XMSH   sinkh  hold   vss    vss   sg13_lv_nmos w=4u   l=0.13u     ; in the source, so it switches no signal
+XMP7   out    first  vdd    vdd   sg13_lv_pmos w=96u  l=1u  ng=24 ; gm for the output pole, small for the first-stage pole
+XMN8   out    vsink  vss    vss   sg13_lv_nmos w=8u   l=3u  ng=4  ; 20 uA, 4 sink units
+XMN8B  out    vsink  vss    vss   sg13_lv_nmos w=10u  l=3u  ng=5  ; 25 uA more, gm of XMP7 for the follower's pole
 XRZ    first  cz     vss          rppd         w=1u   l=20u       ; 5.2k, zero into the left half-plane
 XCC    cz     out                 cap_cmim     w=38.3u l=38.3u    ; 2.2 pF, 65 deg in the block bench at every crossing
 XCX    cz     cx                  cap_cmim     w=34.6u l=34.6u    ; 1.8 pF more while hold is high; more would slow the slewing at wake

@@ -27,7 +27,7 @@ SIZE = {
     "XMP3B":  ("pmos", "4u",   "1u",    1),
     "XMNB":   ("nmos", "4u",   "3u",    2),
     "XMN8":   ("nmos", "8u",   "3u",    4),
-    "XMN8H":  ("nmos", "10u",  "3u",    5),
+    "XMN8B":  ("nmos", "10u",  "3u",    5),
     "XMN2A":  ("nmos", "8u",   "1u",    2),
     "XMN2B":  ("nmos", "8u",   "1u",    2),
     "XMP7":   ("pmos", "96u",  "1u",    24),
@@ -35,7 +35,6 @@ SIZE = {
     "XMPT":   ("pmos", "16u",  "1u",    8),
     "XMPX":   ("pmos", "8u",   "1u",    4),
     "XMPR":   ("pmos", "2u",   "3u",    1),
-    "XMSH":   ("nmos", "4u",   "0.13u", 1),
     "XMSX":   ("nmos", "4u",   "0.13u", 1),
     "XMSB":   ("pmos", "1u",   "0.13u", 1),
     "XMSG":   ("pmos", "1u",   "0.13u", 1),
@@ -56,7 +55,7 @@ SIZE = {
     "XMH3N":  ("nmos", "0.5u", "0.13u", 1),
 }
 RESISTOR = {"XRB": ("1u", "69u"), "XRZ": ("1u", "20u")}
-CAPACITOR = {"XCC": "38.3u", "XCX": "34.6u", "XCR": "30.5u"}
+CAPACITOR = {"XCC": "38.3u", "XCX": "34.6u", "XCR": "32.1u"}
 
 # ------------------------------------------------------------------------------
 # Layers and helpers
@@ -336,9 +335,8 @@ wells["tail"] = (left - 1.3, pair_bottom, RIGHT + 0.7, y + 0.2)
 y = tap_row("vss", y + 2.0) + 0.6
 
 # Cascodes, output sink and their switches
-y, _ = row(y, [("XMST", "tail", "enb", "vss"), ("XMSO", "out", "enb", "vss"), ("XMSH", "sinkh", "hold", "vss"),
-               ("XMSX", "cx", "hold", "out"), dummy("XMN1A", "vss"), ("XMN8", "out", "vsink", "vss"),
-               ("XMN8H", "out", "vsink", "sinkh"), dummy("XMN1A", "vss"),
+y, _ = row(y, [("XMST", "tail", "enb", "vss"), ("XMSO", "out", "enb", "vss"), ("XMSX", "cx", "hold", "out"), dummy("XMN1A", "vss"), ("XMN8", "out", "vsink", "vss"),
+               ("XMN8B", "out", "vsink", "vss"), dummy("XMN1A", "vss"),
                ("XMN2A", "pgate", "vcasn", "foldn"), ("XMN2B", "first", "vcasn", "foldp")], "vss",
                [("XRZ", ("first", "cz"))])
 y = tap_row("vss", y + 0.6)

@@ -110,3 +110,32 @@ def test_missing_contributions_fail():
 def test_unread_line_fails():
     with pytest.raises(NoiseError, match="not a noise total"):
         noise_sources.summarise(SUMMARY + "Error: something\n")
+
+
+PAIR_CELLS = """\
+.subckt rmsdet_core vdd vss en_off inp inn vcm icore vs_sig vs_rep
+X9 drain inn vs_sig vss sg13_lv_nmos w=5u l=2u
+.ends rmsdet_core
+.subckt rmsdet_opamp vdd vss en enb ibias inp inn out hold
+X0 tail tail tail tail sg13_lv_pmos w=20u l=1u ng=2
+X4 foldn inn tail tail sg13_lv_pmos w=20u l=1u ng=2
+X7 foldp inp tail tail sg13_lv_pmos w=20u l=1u ng=2
+X8 tail enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends rmsdet_opamp
+"""
+
+
+def test_pair_is_found_by_its_gates():
+    assert noise_sources.pair_prefixes(PAIR_CELLS) == ("xdut.xamp.x4.", "xdut.xamp.x7.")
+
+
+def test_extracted_pair_is_grouped():
+    summary = SUMMARY.replace("xdut.xamp.xmp1.", "xdut.xamp.x4.")
+    figures = noise_sources.summarise(summary, noise_sources.pair_prefixes(PAIR_CELLS))
+    assert figures["opamp_pair_uv_rms"] == pytest.approx(300)
+    assert figures["opamp_other_uv_rms"] == 0
+
+
+def test_cells_without_an_opamp_fail():
+    with pytest.raises(noise_sources.NoiseError):
+        noise_sources.pair_prefixes(PAIR_CELLS.replace("rmsdet_opamp", "rmsdet_other"))

@@ -32,9 +32,17 @@ and 85 C.
 ## Fix
 
 - While hold is high, 1.8 pF (XCX) joins the Miller capacitor through a
-  switch at the output, where an NMOS conducts at every corner, and a second
-  output sink of 25 uA (XMN8H) doubles the output stage's current. The
-  running Miller capacitor is 2.2 pF instead of 1.8 pF.
+  switch at the output, where an NMOS conducts at every corner. The running
+  Miller capacitor is 2.2 pF instead of 1.8 pF.
+- The output stage runs at 45 uA (XMN8 and XMN8B, nine sink units) in both
+  modes, for the gm of XMP7 that the follower's second pole needs at fast
+  corners. A first version switched the extra 25 uA on only while hold was
+  high. A review of that version found that switching it off kicked vout by
+  44 to 46 mV within 20 ns, while the op-amp's inputs changed over, and the
+  reading then started 2 to 3 dB above its final value at 40 mV peak and 6.8
+  times it at 20 mV peak. With the sink left on, the reading starts within
+  4 mV of zero and rises to its final value (settle bench's nominal 40 mV
+  deck at tt, slow and fast, XMN8B on in both modes).
 - Tail, fold nodes and the nodes between the sink rows are held at vss in
   power-down, so every wake starts from the same state.
 - XMH1P is a 1u/2u pull-up instead of a weak 0.5u/10u one. The threshold is
@@ -45,20 +53,21 @@ and 85 C.
 - XMPR is 2u/3u and XMH1N 2u/1u, for a timer mismatch of about 1.8 % (one
   sigma, from the kit's coefficients).
 
-The op-amp's bias input was halved to 4.7 uA with XMPB, and its output sink
-drops from 25 to 20 uA while running. Active power at tt is 0.272 mW
-(`signoff sim signoff/rmsdet.toml power --corner tt` on the tree of 98f0fec),
-against 0.287 mW before.
+The op-amp's bias input was halved to 4.7 uA with XMPB. With the output
+stage at 45 uA, active power at tt is 0.301 mW, against 0.287 mW before and
+0.272 mW with the output sink switched (`signoff sim signoff/rmsdet.toml power
+--corner tt`, extracted core and op-amp). That is above the 0.275 mW that the
+op-amp's issue allowed, and is listed in signoff/pending.
 
 ## Runs
 
-On the tree of 98f0fec (XCR 1.40 pF, which does not bear on the margins),
-schematic op-amp:
+With the output stage at 45 uA in both modes, extracted core and op-amp
+(`signoff sim signoff/rmsdet.toml stability --corner tt,slow,fast`):
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Hold-loop margin, stability bench (deg) | 79.9 | 86.5 | 65.7 |
-| Running-loop margin, stability bench (deg) | 99.2 | 88.4 | 131.4 |
+| Hold-loop margin, stability bench (deg) | 78.8 | 84.3 | 64.6 |
+| Running-loop margin, stability bench (deg) | 108.0 | 97.9 | 135.6 |
 
 The follower's settling was taken from the settle bench's nominal 40 mV wake
 deck with XCR enlarged, so that the hold lasts 1.5 to 2.7 us. The hold itself
