@@ -17,6 +17,7 @@ the timer's current source, the PMOS from ready to vdd with its gate on ibias,
 by the timer's 3-sigma mismatch.
 """
 
+import math
 import re
 
 from benches import measure
@@ -78,13 +79,20 @@ def wake(detector, gain, offset, temp, zero, amplitude, name, sleep=None):
     if sleep is not None:
         # awake from the start, asleep for the last stretch before WAKE
         enable = f"PWL(0 {{vdd}} {WAKE - sleep:g} {{vdd}} {WAKE - sleep + 1e-9:g} 0 {WAKE:g} 0 {WAKE + 1e-9:g} {{vdd}})"
-    time, (vout, vzero) = detector.tone([(amplitude, TONE_FREQUENCY)], gain, offset, temp, STOP, STEP,
-                                        name=f"wake_{name}", enable=enable)
+    time, (vout, vzero, hold) = detector.tone([(amplitude, TONE_FREQUENCY)], gain, offset, temp, STOP, STEP,
+                                              name=f"wake_{name}", enable=enable, save=("vout", "vzero", "xdut.hold"))
     reading = [a - b - zero for a, b in zip(vout, vzero)]
     final = measure.mean(time, reading, *FINAL)
     figure(f"{name}_final_mv", final * 1e3)
     settle = measure.settle_time(time, reading, WAKE, final, TOLERANCE_DB)
     figure(f"{name}_us", settle * 1e6)
+
+    # Highest reading after the hand-over, against the final one
+    released = [index for index, t in enumerate(time) if t > WAKE and hold[index] < detector.vdd / 2]
+    if not released:
+        raise RuntimeError("hold never falls after en")
+    peak = max(reading[released[0]:])
+    figure(f"{name}_peak_db", 10 * math.log10(peak / final))
     return settle
 
 

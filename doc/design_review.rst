@@ -292,3 +292,88 @@ One point outside the corners is still open. At ss devices, bcs passives,
 at 20 uA the MSB at code 0 was seen to lose 2.5 % of its current for about
 0.1 us at the hand-over, because vout moves its leg by 50 mV where its source
 has about 0.2 V of Vds. It stands in signoff/pending as dac_bit_hand_over.
+
+4 Review of the op-amp hand-over change
+=======================================
+
+The fix for H1 switches compensation in the op-amp while hold is high, holds
+every op-amp node at a rail in power-down, moves the hold timer's threshold
+and draws the input pair as units, which changes the op-amp of the plan. A
+reviewer given the specification and the change worked cases through it in
+scratch simulations of the whole detector, with the op-amp as schematic and
+its extra output sink still switched by hold. The table below gives H1, from
+the review of the landed wake, and the review's findings J1 to J4. Figures of
+the built design name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - 100 mV peak, codes 8 and 256: hold falls 7 to 40 ns after the
+       hold-mode follower last leaves 10 mV, and the follower swings by up
+       to 28 mV in the 40 ns before. The tail floats in power-down, so the
+       hand-over depends on how long the part slept, and with the timer 3
+       sigma short a 40 mV wake at slow and 85 C after a 150 ns sleep took
+       3.35 us. Two netlist comments were contradicted.
+     - moderate
+     - Fixed. 1.8 pF joins the Miller capacitor while hold is high, and the
+       output stage runs at 45 uA, so the hold loop has 78.8, 84.3 and
+       64.6 deg at tt, slow and fast (stability bench, extracted core and
+       op-amp, commit 2a5c097). The hold timer's threshold no longer follows
+       the NMOS threshold, so the hold grows with temperature as the
+       follower's settling does, and it falls 21 to 29 % of its length after
+       the follower is within 2 mV at the corners and -40 and 85 C, against a
+       3-sigma timer mismatch of 5.4 %. Tail, fold nodes and the nodes
+       between the sink rows are held at vss in power-down. The comments in
+       rmsdet_lpf are corrected (doc/failures/wake-hand-over.md).
+     - amplifier_stability_hold; the settle bench's parts short_sleep (a
+       150 ns sleep before en) and timer_short (timer source 5.4 % wider) in
+       wake_settling and wake_40mv.
+   * - J1
+     - Switching the 25 uA output sink off as hold falls kicks vout 44 to
+       46 mV up within 20 ns, while the inputs change over. At 40 mV peak
+       the reading then starts 2 to 3 dB above its final value, and at
+       20 mV peak 6.8 times it, at tt, slow, fast and ff, bcs passives,
+       1.08 V, 85 C. A gate ramp of 100 ns only moves the kick later.
+     - moderate
+     - Fixed. The sink stays on in both modes. The reading now starts within
+       4 mV of zero and rises to its final value at tt, slow and fast (settle
+       bench's nominal 40 mV deck). This costs 25 uA, and active power at tt
+       is 0.301 mW, above the 0.275 mW that the op-amp's issue allowed.
+     - settle bench, which prints the peak of each wake's reading over its
+       final value; active_power_budget in signoff/pending.
+   * - J2
+     - At ff devices, bcs passives, 1.08 V and 85 C the hold fell 11.5 % of
+       its length after the follower settled, 7.6 % with the timer 3 sigma
+       short, because the threshold is a fixed fraction of the supply while
+       the follower slows at low supply.
+     - minor
+     - Eased, not removed. XCR grew from 1.40 to 1.55 pF, and the point now
+       gives 17 % (long-hold runs of doc/failures/wake-hand-over.md). The
+       threshold still follows the supply. At ss devices, bcs passives,
+       1.08 V and 85 C, which is not a corner, the spare is 9 %.
+     - no row; the crossings configuration has no wake bench.
+   * - J3
+     - reference_startup at fast measured the op-amp tail's 2.1 % dip as
+       hold falls, 0.774 us, not its start-up.
+     - minor
+     - Fixed. The startup deck reads the op-amp's bias feed from
+       rmsdet_bias, which the drawn op-amp's renumbered devices also asked
+       for. The row gives 0.34 us at tt, slow and fast (startup deck,
+       extracted core and op-amp, commit 2a5c097).
+     - reference_startup.
+   * - J4
+     - Comments and lists out of date: vout's path after en in rmsdet_lpf,
+       the hold-loop margin in the op-amp header, the failure note cited but
+       not in the tree, and pending rows for a met row and old block-bench
+       margins.
+     - minor
+     - Fixed in the netlists, doc/failures/wake-hand-over.md and
+       signoff/pending.
+     - none.
