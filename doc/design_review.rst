@@ -291,7 +291,11 @@ One point outside the corners is still open. At ss devices, bcs passives,
 1.08 V and 85 C, the DAC bit settles 0.03 us after hold falls. With the DAC
 at 20 uA the MSB at code 0 was seen to lose 2.5 % of its current for about
 0.1 us at the hand-over, because vout moves its leg by 50 mV where its source
-has about 0.2 V of Vds. It stands in signoff/pending as dac_bit_hand_over.
+has about 0.2 V of Vds. With the hand-over change of section 4 the bit
+settles 0.07 us before hold falls there (startup deck,
+`signoff sim signoff/rmsdet_crossings.toml startup --corner ss_bcs --at
+temp=85 --at vdd=1.08`, extracted core and op-amp, commit 2a5c097), and the
+point has left signoff/pending.
 
 4 Review of the op-amp hand-over change
 =======================================
