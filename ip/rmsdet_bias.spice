@@ -118,7 +118,7 @@ xnc   ov_dac      ov_dac      vss         vss         sg13_lv_nmos w=18u   l=2u 
 
 xmp3  amp_bias    pbias       vdd         vdd         sg13_lv_pmos w=4u    l=2u             $ half of xmp1
 xmn5  amp_bias    amp_bias    vss         vss         sg13_lv_nmos w=4u    l=8u     ng=4    $ low output conductance
-xmo2  amp_switch  amp_bias    vss         vss         sg13_lv_nmos w=14u   l=8u     ng=14   $ 3.5x xmn5, 5 uA
+xmo2  amp_switch  amp_bias    vss         vss         sg13_lv_nmos w=14u   l=8u     ng=14   $ 3.5x xmn5, 4.7 uA
 xms5  iamp        en          amp_switch  vss         sg13_lv_nmos w=6u    l=0.13u          $ 12 mV drop at slow, blocks xmo2 leakage
 
 * ------------------------------------------------------------------------------

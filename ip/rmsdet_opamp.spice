@@ -17,10 +17,11 @@
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
-* PMOS sources share one 2u/1u finger, 2.5 uA a finger at 5 uA in ibias. The
-* NMOS branch carries 10 uA so that vsink, which drives the sink rows, still
-* settles before hold falls at wake: at 5 uA the follower settles 0.13 us later
-* at fast and 85 C.
+* Currents are given for 5 uA in ibias; rmsdet_bias delivers 4.7 uA at tt.
+* PMOS sources share one 2u/1u finger, 2.5 uA a finger. The NMOS branch
+* carries 10 uA so that vsink, which drives the sink rows, still settles
+* before hold falls at wake: at 5 uA the follower settles 0.13 us later at
+* fast and 85 C.
 
 XMPB   ibias  ibias  vdd    vdd   sg13_lv_pmos w=4u   l=1u ng=2   ; diode, 5 uA
 XMPT   tail   ibias  vdd    vdd   sg13_lv_pmos w=16u  l=1u ng=8   ; tail, 20 uA
