@@ -27,8 +27,11 @@ device a shift above a weak-inversion diode, made by a reference share and a
 PTAT share through an rppd, and both tails copy the replica's current.
 
 After en rises, the op-amp follows vzero while its bias comes up, so that the
-averaging capacitor starts from its zero-reading state. Its inputs then return
-to the network, and the reading rises with the averaging time constant.
+averaging capacitor starts from its zero-reading state. While it follows,
+1.8 pF more Miller capacitance keeps that loop stable. A timer in the op-amp,
+fed by a copy of its bias, ends the hold after the follower has settled, and
+the inputs return to the network. The reading then rises from zero with the
+averaging time constant.
 
 The block diagram below shows the signal path.
 
@@ -101,11 +104,12 @@ takes 8 to 13 readings.
 5 Electrical characteristics
 ============================
 
-Every figure below is from the CI run of commit bfe2cba (`bash .ci/run` on a
-clean clone with an empty environment, which runs
-`signoff run signoff/rmsdet.toml` and `signoff run signoff/rmsdet_core.toml`). The detector rows simulate the drawn
-core from its capacitance extraction and the other blocks from their
-schematics with estimated wire loads. The error rows are read at -40 and 85 C
+Every figure below is from the CI run of commit 5ce0c2e (`bash .ci/run` on a
+clean clone with an empty environment, which runs `signoff run` on
+signoff/rmsdet.toml, signoff/rmsdet_core.toml and signoff/rmsdet_opamp.toml).
+The detector rows simulate the drawn core and the drawn op-amp from their
+capacitance extraction and the other blocks from their schematics with
+estimated wire loads. The error rows are read at -40 and 85 C
 after the 27 C trim.
 
 .. list-table::
@@ -120,103 +124,118 @@ after the 27 C trim.
    * - Error at 100 mV peak
      - 10 MHz, trimmed, corner temperature
      - +/-2 dB
-     - +0.04 / +0.49 / -0.57 dB
-     - extracted core
+     - -0.01 / +0.49 / -0.68 dB
+     - extracted core and op-amp
    * - Error at 40 mV peak
      - 10 MHz, -40 / 85 C
      - +/-2 dB
-     - +0.58, -0.28 / +0.44, -0.40 / +0.62, -0.24 dB
-     - extracted core
+     - +0.45, -0.84 / +0.41, -0.84 / +0.40, -0.96 dB
+     - extracted core and op-amp
    * - Error at 89 mV peak
      - 10 MHz, -40 / 85 C
      - +/-2 dB
-     - +0.56, -0.49 / +0.48, -0.54 / +0.55, -0.55 dB
-     - extracted core
+     - +0.54, -0.60 / +0.48, -0.62 / +0.50, -0.69 dB
+     - extracted core and op-amp
    * - Error at 200 mV peak
      - 10 MHz, -40 / 85 C
      - +/-2 dB
-     - +0.65, -0.51 / +0.72, -0.53 / +0.62, -0.60 dB
-     - extracted core
+     - +0.65, -0.53 / +0.71, -0.54 / +0.61, -0.62 dB
+     - extracted core and op-amp
    * - Two equal tones against one
      - same mean square, 10 MHz
      - +/-0.5 dB
      - +0.009 / +0.019 / +0.004 dB
-     - extracted core
+     - extracted core and op-amp
    * - Frequency response
      - 100 MHz against 10 MHz, 100 mV peak
      - +/-1 dB
      - -0.005 / -0.005 / -0.004 dB
-     - extracted core
+     - extracted core and op-amp
    * - Ripple at vout
      - 10 MHz, 100 mV peak
      - 0.3 dB (stretch)
-     - 0.064 / 0.094 / 0.033 dB
-     - extracted core
+     - 0.067 / 0.083 / 0.039 dB
+     - extracted core and op-amp
    * - Wake to within 0.5 dB
-     - 40 mV peak, nominal and two 3 mV offset parts, -40 / 85 C
+     - 40 mV peak, nominal, two 3 mV offset parts, a 150 ns sleep and a 3-sigma short hold, -40 / 85 C
      - 5 us
-     - 2.12, 2.53 / 2.47, 2.74 / 1.82, 2.30 us
-     - extracted core
+     - 2.41, 2.83 / 2.72, 3.13 / 2.02, 2.73 us
+     - extracted core and op-amp
    * - Wake to within 0.5 dB
-     - 200 mV peak, same parts, -40 / 85 C
+     - 200 mV peak, nominal and offset parts, -40 / 85 C
      - 5 us
-     - 1.97, 2.24 / 2.82, 2.63 / 1.62, 1.99 us
-     - extracted core
+     - 2.17, 2.63 / 2.97, 2.93 / 1.87, 2.43 us
+     - extracted core and op-amp
    * - Reference start-up
-     - latest of reference, op-amp tail and DAC MSB, from en
+     - latest of reference, op-amp bias and DAC MSB, from en
      - 1 us
-     - 0.34 / 0.35 / 0.59 us
-     - extracted core
+     - 0.34 / 0.35 / 0.34 us
+     - extracted core and op-amp
    * - DAC bit before the wake hold
      - hold falling less one DAC bit within 2 % of final (project row)
      - 0 us or more
-     - 0.41 / 0.42 / 0.38 us
-     - extracted core
+     - 0.59 / 0.53 / 0.69 us
+     - extracted core and op-amp
    * - Active power
      - tt, zero input
      - 0.6 mW
-     - 0.287 mW
-     - extracted core
+     - 0.301 mW
+     - extracted core and op-amp
    * - Power-down current
      - en low, inputs at vcm
      - 1 uA
-     - 0.010 / 0.0007 / 0.46 uA
-     - extracted core
+     - 0.016 / 0.0007 / 0.67 uA
+     - extracted core and op-amp
    * - Amplifier phase margin
      - detector loop, rated load
      - 60 deg
-     - 88 / 79 / 112 deg
-     - extracted core
+     - 108 / 98 / 136 deg
+     - extracted core and op-amp
+   * - Follower phase margin during the wake hold
+     - hold forced high, network and rated load (project row)
+     - 60 deg
+     - 79 / 84 / 65 deg
+     - extracted core and op-amp
+   * - Trimmed offset over temperature
+     - 8 mismatch samples at tt, trimmed at 27 C, read at -40 and 85 C (project row)
+     - 0.5
+     - 0.494 (worst)
+     - extracted core and op-amp
    * - Trimmed offset
      - 30 mismatch samples, 27 C, zero reading over 20 mV-peak reading
      - 0.5
-     - 0.24 (worst, tt)
-     - extracted core
+     - 0.25 (worst, tt)
+     - extracted core and op-amp
    * - Untrimmed offset
      - 30 mismatch samples, squarer output, 3 sigma
      - none
-     - 2.79 mV (tt)
-     - extracted core
+     - 2.69 mV (tt)
+     - extracted core and op-amp
    * - Squarer output
      - vs_sig - vs_rep at 100 mV DC, core alone
      - 5 to 11 mV
      - 7.62 / 9.48 / 6.40 mV
      - extracted core
+   * - Op-amp open-loop gain
+     - difference network, 100 kOhm and 2 pF, 5 uA bias, op-amp alone (project row)
+     - 60 dB
+     - 80.9 / 83.1 / 77.7 dB
+     - extracted op-amp
    * - Output noise
      - vout - vzero, 1 Hz to 10 MHz, zero input, nominal codes
      - 1 mV rms
-     - 0.716 / 0.637 / 0.771 mV rms
+     - 0.701 / 0.626 / 0.750 mV rms
      - extracted core, .noise
    * - Model against transistors
      - 100 mV peak, 10 MHz, same codes
      - +/-0.5 dB
-     - -0.009 / -0.043 / -0.010 dB
-     - model and extracted core
+     - -0.009 / -0.041 / -0.011 dB
+     - model and extracted core and op-amp
    * - Gain K at gain code 8
      - 27 C, DC levels of the trim
      - 16 to 25 V/V^2
-     - 19.56 / 19.94 / 19.33 V/V^2
-     - extracted core
+     - 19.58 / 19.95 / 19.35 V/V^2
+     - extracted core and op-amp
    * - Logic function and reset
      - every gain code, all 512 offset codes, en both ways; 51 reset cases
      - 0 failures, 0 unknown outputs
@@ -228,11 +247,10 @@ after the 27 C trim.
      - 40.34 ns slow, 40.14 ns fast, 0 violations
      - routed logic, extracted parasitics
 
-Two project rows are still open and stand in signoff/pending. The follower
-loop that holds the op-amp during its wake has 39 / 44 / 28 deg of phase margin
-against 60 deg, and the trimmed offset over temperature reaches 0.62 of the
-20 mV-peak reading at tt and -40 C in the eight CI samples against 0.5. The
-rows of this table without a project mark are the specification's.
+Every row of this table is met. The rows without a project mark are the
+specification's. The trimmed offset over temperature is met by a narrow
+margin in the eight CI samples; the record of 30 samples at each corner
+(section 7) is of an earlier op-amp, and 18 of its 180 values are over 0.5.
 
 6 Law
 =====
@@ -251,12 +269,14 @@ the DC-fitted compression overshoots toward 200 mV.
 7 Error against amplitude and temperature
 =========================================
 
-The error after the 27 C trim stays within -0.60 to +0.72 dB at every corner,
-amplitude and end of the temperature range (CI run of commit bfe2cba,
-extracted core). It is
-positive at -40 C and negative at 85 C, as K at tap 0 still moves by +0.43 to
-+0.55 dB at -40 C and -0.50 to -0.58 dB at 85 C at the crossings (crossings
-record of 02c3edc). Between the ends the error moves monotonically.
+The error after the 27 C trim stays within -0.96 to +0.71 dB at every corner,
+amplitude and end of the temperature range (CI run of commit 5ce0c2e,
+extracted core and op-amp). It is positive at -40 C and negative at 85 C, as
+K at tap 0 still moves by about +0.5 dB at -40 C and -0.5 dB at 85 C at the
+crossings (crossings record of 2a5c097). The 40 mV reading at 85 C loses a
+further 0.3 to 0.4 dB, because the trim leaves -0.6 mV at offset code 256,
+where the half step is 1.04 mV. Between the ends the error moves
+monotonically.
 At -10 C it lies within +0.26 to +0.43 dB and at 55 C within -0.03 to
 -0.27 dB at the three corners and amplitudes (error bench,
 `signoff sim signoff/rmsdet.toml error --corner tt,slow,fast --at temp=-10,55`
@@ -265,19 +285,53 @@ on a scratch copy with the circuit of commit 02c3edc, extracted core).
 .. image:: plots/rmsdet_error.png
 
 Over 30 mismatch samples at each corner, trimmed at 27 C and read at -40 and
-85 C, the error stays within -1.18 to +1.06 dB. The zero-input reading then
-moves by 1.9 to 2.3 mV (one sigma, -40 to 85 C), and 16 of the 180 offset
-ratios exceed 0.5 (`make mismatch-temperature` on commit 02c3edc, schematic,
-recorded in the mismatch-over-temperature record).
+85 C, the error stays within -1.08 to +1.29 dB. The zero-input reading then
+moves by 1.60 mV at tt (one sigma, -40 to 85 C), and 18 of the 180 offset
+ratios exceed 0.5, up to 1.09 at fast and 85 C (`make mismatch-temperature` on
+commit 9d46d37, extracted core, recorded in the mismatch-over-temperature
+record). That op-amp was simulated from its schematic, with the pair in units
+but its extra output sink still switched by hold. For the op-amp as built,
+only the eight samples at tt of CI exist, which read 0.494 at most. For
+trimmed parts far from code 256 the offset DAC's own correction drift is now
+the larger share of the move (doc/failures/opamp-offset-drift.md).
 
 8 Wake
 ======
 
-The reading settles with the averaging time constant once the op-amp leaves
-its hold, 0.59 to 0.72 us after en at the three corners, by which time the
-offset DAC's bits are within 2 % of their final current (startup deck, CI run
-of commit bfe2cba, extracted core). The plot shows the nominal part at the slow corner, whose
-wake is the longest.
+The op-amp leaves its hold 0.80, 0.83 and 0.90 us after en at tt, slow and
+fast, by which time the offset DAC's bits are within 2 % of their final
+current, 0.53 us or more earlier (startup deck, CI run of commit 5ce0c2e,
+extracted core and op-amp). The hold timer runs on a copy of the op-amp's
+bias, so the hold lengthens at hot corners as the follower slows, and it ends
+21 to 29 % of its length after the follower is within 2 mV of vzero at the
+corners and at -40 and 85 C, against a timer mismatch of 5.4 % at 3 sigma
+(doc/failures/wake-hand-over.md). The reading then rises from zero with the
+averaging time constant, with no overshoot: its peak after the hand-over is
+0.03 to 0.08 dB above its final value, the ripple, in every part of the
+settle bench.
+
+Every node of the op-amp is held at a rail in power-down, so a wake after a
+short sleep is the same as one after a long power-down. The table below gives
+the 40 mV-peak wake of the nominal part, of the same part after a sleep of
+only 150 ns, and of a part whose hold timer is 3 sigma short (settle bench,
+same CI run).
+
+=================  ===========  ===========  ===========
+Corner, temp       Nominal      150 ns sleep Timer short
+=================  ===========  ===========  ===========
+tt, -40 C          2.16 us      2.16 us      2.12 us
+tt, 27 C           2.32 us      2.32 us      2.32 us
+tt, 85 C           2.54 us      2.54 us      2.53 us
+slow, -40 C        2.47 us      2.47 us      2.47 us
+slow, 85 C         2.83 us      2.83 us      2.78 us
+fast, -40 C        1.82 us      1.82 us      1.82 us
+fast, 85 C         2.38 us      2.38 us      2.33 us
+=================  ===========  ===========  ===========
+
+The op-amp stores no offset or other charge that the reading relies on, so
+the enabled time has no upper limit. The plot shows the nominal part at the
+slow corner, from the same CI run. The spikes before 1 us fall inside the
+hold, while the follower slews and as its inputs change over.
 
 .. image:: plots/rmsdet_wake_slow.png
 
@@ -292,52 +346,69 @@ of the slowest averaging time constants.
 10 Noise
 ========
 
-The output noise of vout - vzero from 1 Hz to 10 MHz is 0.716 mV rms at tt,
-0.637 mV at slow and 0.771 mV at fast, against 1 mV, a quarter of the
+The output noise of vout - vzero from 1 Hz to 10 MHz is 0.701 mV rms at tt,
+0.626 mV at slow and 0.750 mV at fast, against 1 mV, a quarter of the
 20 mV-peak reading. The figure comes from .noise of the whole detector at its
 operating point, with zero input, nominal codes and the rated load (noise
-bench, CI run of commit bfe2cba, extracted core). The detector is not clocked, so .noise
+bench, CI run of commit 5ce0c2e, extracted core and op-amp). The detector is not clocked, so .noise
 covers it. The rppd resistors make their thermal noise in .noise, which a
 test of one resistor against 4kTR shows.
 
 The contributions at tt are listed below, each the rms over the band, from
-the noise bench in the CI run of commit f1e2b7e, before the tail and DAC
-changes. They were not drawn up again for bfe2cba.
+the same noise run. The op-amp's input pair is found in its extraction as the
+devices whose gates are on its inputs.
 
 ==========================================  ============
 Source                                      uV rms
 ==========================================  ============
-Squarer core                                344
-Op-amp, mirror and sinks                    324
-Op-amp input pair                           304
-Common-mode sense, 50 kOhm                  281
-Ladders R1, taps and R2                     249
-Ripple section                              160
-Other network parts                         118
-Flicker, all sources                        465
-White, all sources                          535
+Squarer core                                343
+Op-amp, mirror, sinks and output stage      324
+Op-amp input pair                           300
+Common-mode sense, 50 kOhm                  271
+Ladders R1, taps and R2                     240
+Ripple section                              155
+Other network parts                         113
+Bias                                        83
+Flicker, all sources                        467
+White, all sources                          522
 ==========================================  ============
 
 11 Power
 ========
 
-The detector draws 0.287 mW at tt from 1.20 V with zero input (CI run of
-commit bfe2cba, extracted core), of which the offset DAC takes 17.5 uA. In power-down
-it draws 0.010 uA at tt and 0.46 uA at fast, 85 C and 1.32 V.
+The detector draws 0.301 mW at tt from 1.20 V with zero input (CI run of
+commit 5ce0c2e, extracted core and op-amp), of which the op-amp's output stage
+takes 45 uA and the offset DAC 17.5 uA. In power-down it draws 0.016 uA at tt
+and 0.67 uA at fast, 85 C and 1.32 V.
 
-12 Drawn core
-=============
+12 Drawn blocks
+===============
 
 The core (both pairs, the tails, the mirror diode, the header and the clamp)
 is drawn from the kit's PCells by layout/rmsdet_core.py. The pair fingers form
 one common-centroid array and the tails with the mirror diode a second, with
 dummies at the array ends and a substrate ring. It covers 1863 um2, has no DRC
 error, and matches its schematic in LVS (`signoff run signoff/rmsdet_core.toml`,
-CI run of commit bfe2cba). The project's kit-rule script finds every N+ area
+CI run of commit 5ce0c2e). The project's kit-rule script finds every N+ area
 outside a well within 6.58 um of a substrate tie (LU.b allows 20 um), and no
 wide-line spacing error.
 
 .. image:: plots/rmsdet_core_layout.png
+
+The op-amp is drawn by layout/rmsdet_opamp.py in rows of the kit's PCells.
+The twenty 20u/1u input units alternate between the two sides in one
+common-centroid row inside their own n-well, which is tied to the tail, with
+a dummy at each end. The sink units, the mirror units and the output sink
+form matched rows with dummies, and the two Miller capacitors and the hold
+capacitor are stacked over the rows. Every port and the internal nets that
+the benches probe carry a label. The op-amp covers 16,660 um2, has no DRC
+error, and matches its schematic in LVS (`signoff run
+signoff/rmsdet_opamp.toml`, CI run of commit 5ce0c2e). The kit-rule script
+finds every N+ area outside a well within 9.80 um of a substrate tie, and no
+wide-line spacing error. The detector's rows simulate both drawn blocks from
+their capacitance extraction.
+
+.. image:: plots/rmsdet_opamp_layout.png
 
 13 Model
 ========
@@ -358,24 +429,24 @@ the 27 C trim, and compares the two on a 100 mV-peak tone at 10 MHz. The
 model has no temperature or supply dependence of its own and does not model
 the wake from power-down.
 
-The parameters fitted at each corner in the CI run of commit bfe2cba are
+The parameters fitted at each corner in the CI run of commit 5ce0c2e are
 listed below. The slow corner is fitted at -40 C and fast at 85 C.
 
 ==============================  ========  ========  ========
 Parameter                       tt        slow      fast
 ==============================  ========  ========  ========
-Trimmed codes, gain / offset    9 / 255   8 / 255   9 / 255
-k at gain code 8 (V/V^2)        19.56     19.94     19.33
-K at the trimmed code (V/V^2)   19.99     21.47     17.24
+Trimmed codes, gain / offset    9 / 256   8 / 256   9 / 256
+k at gain code 8 (V/V^2)        19.58     19.95     19.35
+K at the trimmed code (V/V^2)   20.00     21.53     17.28
 gain_ratio                      1.0304    1.0305    1.0303
-zero (mV)                       +0.51     -0.11     +1.37
-offset_step (mV a code)         2.073     2.321     1.774
-compression (1/V^2)             0.87      5.00      0.51
+zero (mV)                       -0.64     -0.20     -0.98
+offset_step (mV a code)         2.076     2.322     1.782
+compression (1/V^2)             0.86      4.76      0.49
 pair_offset (mV)                0.00      0.00      0.00
-tau (us)                        0.641     0.690     0.622
-tau2 (us)                       0.024     0.022     0.032
+tau (us)                        0.690     0.730     0.682
+tau2 (us)                       0.027     0.026     0.034
 vzero_ratio                     0.2489    0.2487    0.2491
-Model against transistors (dB)  -0.009    -0.043    -0.010
+Model against transistors (dB)  -0.009    -0.041    -0.011
 ==============================  ========  ========  ========
 
 A planted circuit fault with both R2 resistors drawn twice as wide moves k
@@ -390,22 +461,22 @@ bcs passives, 1.08 V, 85 C, vcm 0.75 V), ss_bcs (ss, bcs passives, 1.08 V,
 -40 C, vcm 0.65 V) and ff_wcs (ff, wcs passives, 1.32 V, -40 C, vcm 0.75 V).
 The overdrive, steering, trim range and correction drift are read at -40 and
 85 C, each at its corner's process, passives and supply. The table below
-gives the CI run of commit bfe2cba, with the drawn core extracted. A value
+gives the CI run of commit 5ce0c2e, with the drawn core and op-amp extracted. A value
 marked (x) misses its limit and
 stands in signoff/pending.
 
 ==============================  ==========  ====================  ====================  ====================
 Row                             Limit       fast_hot_low          ss_bcs                ff_wcs
 ==============================  ==========  ====================  ====================  ====================
-Error at 100 mV peak (dB)       +/-2        -0.69                 +0.60                 +0.44
+Error at 100 mV peak (dB)       +/-2        -0.72                 +0.58                 +0.43
 Gain code at 27 C               2 to 13     7                     11                    6
 Overdrive, -40 / 85 C (mV)      150 to 200  142.9 (x), 169.3      162.8, 191.6          146.5 (x), 169.6
 Steering, -40 / 85 C (mV)       200 min     202.2, 239.4          230.3, 271.0          207.2, 239.9
-Trim range, -40 / 85 C (mV)     16 min      17.94, 17.90          21.61, 22.54          18.43, 17.37
-Correction drift, -40 / 85 C    +/-2 %      -0.21, -0.46          -1.71, +2.56 (x)      +3.00 (x), -2.93 (x)
-Loop phase margin (deg)         60 min      115                   71                    86
-Start-up (us)                   1 max       0.59                  0.39                  0.51
-DAC bit before hold (us)        0 min       0.07                  0.14                  0.18
+Trim range, -40 / 85 C (mV)     16 min      17.96, 17.97          21.62, 22.57          18.44, 17.42
+Correction drift, -40 / 85 C    +/-2 %      -0.29, -0.27          -1.74, +2.63 (x)      +2.94 (x), -2.79 (x)
+Loop phase margin (deg)         60 min      138                   91                    105
+Start-up (us)                   1 max       0.51                  0.38                  0.49
+DAC bit before hold (us)        0 min       0.34                  0.22                  0.42
 ==============================  ==========  ====================  ====================  ====================
 
 The trim range is the smaller of the two ways from code 256, referred to the

@@ -32,13 +32,13 @@ def figures(log):
 
 
 def wave(path):
-    """Time and vout - vzero from an ngspice wrdata file of v(vout) v(vzero)."""
+    """Time and vout - vzero from an ngspice wrdata file of v(vout) v(vzero) and v(hold)."""
     if not path.is_file():
         raise SystemExit(f"missing waveform {path}")
     time, reading = [], []
     for line in path.read_text().splitlines():
         fields = line.split()
-        if len(fields) != 4:
+        if len(fields) != 6:
             raise SystemExit(f"unparsed line in {path}: {line!r}")
         time.append(float(fields[0]))
         reading.append(float(fields[1]) - float(fields[3]))

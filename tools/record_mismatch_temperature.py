@@ -21,6 +21,7 @@ CONFIG = ROOT / "signoff" / "rmsdet.toml"
 BENCH = "mismatch_temp"
 ROWS = {"error": "mismatch_temp_error", "offset": "mismatch_temp_offset"}
 FULL_SAMPLES = 30    # as the trimmed_offset row
+EXTRACTED = re.compile(r"^\* (\S+), extracted by Magic", re.M)
 WHERE = re.compile(r"^(?P<corner>\w+) temp=(?P<temp>-?[0-9.]+) sample (?P<sample>\d+)$")
 
 
@@ -65,6 +66,14 @@ def read_values(run):
             values.setdefault(key, {})[int(match["sample"])] = value
             netlists.add(line["netlist"])
     return values, netlists
+
+
+def extracted_cells(run):
+    """Cells that the run's decks simulate from an extracted layout."""
+    cells = set()
+    for path in (run / "spec").glob("*/*/cells.spice"):
+        cells |= set(EXTRACTED.findall(path.read_text()))
+    return sorted(cells)
 
 
 def failed_runs(run):
@@ -150,7 +159,7 @@ def shown(path):
     return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
-def record(arguments, rows, lines, failures, netlists, commit, dirty, finished):
+def record(arguments, rows, lines, failures, netlists, commit, dirty, finished, extracted=()):
     corners, samples = arguments.corners, arguments.samples
     not_run = [corner for corner in ("tt", "slow", "fast") if corner not in corners]
     out = [
@@ -194,8 +203,11 @@ def record(arguments, rows, lines, failures, netlists, commit, dirty, finished):
         + (f"T{listed(not_run, 'corner')[1:]} {'was' if len(not_run) == 1 else 'were'} not run. " if not_run else "")
         + (f"This is not the full record, which is {FULL_SAMPLES} samples at each of tt, slow and fast. "
            if not_run or samples < FULL_SAMPLES else "")
-        + f"signoff reports the netlists as {', '.join(sorted(netlists)) or 'unknown'}, which means transistor-level"
-        " SPICE with no layout extracted.",
+        + f"signoff reports the netlists as {', '.join(sorted(netlists)) or 'unknown'}, "
+        + (f"its label for a run in which some blocks are simulated from their schematics. The decks simulate "
+           f"{' and '.join(extracted)} from the capacitance extraction of "
+           f"{'its' if len(extracted) == 1 else 'their'} layout and every other block from its schematic."
+           if extracted else "which means transistor-level SPICE with no layout extracted."),
         "",
         "3 Results",
         "=========",
@@ -270,7 +282,8 @@ def main():
     finished = datetime.datetime.fromtimestamp((arguments.run / "spec" / "values.csv").stat().st_mtime,
                                                datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
     arguments.output.parent.mkdir(parents=True, exist_ok=True)
-    arguments.output.write_text(record(arguments, rows, lines, failures, netlists, commit, dirty, finished))
+    extracted = extracted_cells(arguments.run)
+    arguments.output.write_text(record(arguments, rows, lines, failures, netlists, commit, dirty, finished, extracted))
     print(f"wrote {arguments.output}")
     for line in lines:
         words = [f"{line['corner']} {line['temp']:g} C: {line['verdict']}",

@@ -60,15 +60,17 @@ The top cell has the following ports; digital inputs are static CMOS levels.
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/rmsdet.toml`,
-`signoff run signoff/rmsdet_core.toml` and
-`signoff run signoff/rmsdet_crossings.toml` in the CI run of commit bfe2cba on
-a clean clone with an empty environment (`bash .ci/run`, 38.3 minutes on 8
-cores with nothing else running, 265 minutes of CPU time, above the 30-minute
-aim). The detector rows simulate the drawn core from its layout with
-capacitance extracted, and every other block from its schematic with estimated
-wire loads (signoff labels such a row "schematic", because not every block is
-drawn). The core_squarer row simulates the extracted core alone. The logic
+The figures below come from `signoff run` on signoff/rmsdet.toml,
+signoff/rmsdet_core.toml, signoff/rmsdet_opamp.toml and
+signoff/rmsdet_crossings.toml in the CI run of commit 5ce0c2e on a clean clone
+with an empty environment (`bash .ci/run`, 61.1 minutes on 8 cores, while
+a record of 30 mismatch samples ran beside it on four more processes, so the
+time is longer than CI alone takes). The detector rows simulate the drawn core
+and the drawn op-amp from their layouts with capacitance extracted, and every
+other block from its schematic with estimated wire loads (signoff labels such
+a row "schematic", because not every block is drawn). The Source column says
+which blocks are extracted. The core_squarer row simulates the extracted core
+alone, and opamp_gain the extracted op-amp alone. The logic
 rows simulate the RTL and the synthesised netlist in Icarus and time the
 routed logic. Corners are tt (1.20 V, 27 C, vcm 0.70 V), slow (ss, wcs
 passives, 1.08 V, -40 C, vcm 0.65 V) and fast (ff, bcs passives, 1.32 V,
@@ -77,76 +79,81 @@ passives, 1.08 V, -40 C, vcm 0.65 V) and fast (ff, bcs passives, 1.32 V,
 
 | Row | Source | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| function_tt: 100 mV peak, 10 MHz, trimmed (dB) | extracted core | -1 to 1 | +0.04 | | |
-| function (dB) | extracted core | -2 to 2 | +0.04 | +0.49 | -0.57 |
-| error_40mv, -40 / 85 C (dB) | extracted core | -2 to 2 | +0.58 / -0.28 | +0.44 / -0.40 | +0.62 / -0.24 |
-| error_89mv, -40 / 85 C (dB) | extracted core | -2 to 2 | +0.56 / -0.49 | +0.48 / -0.54 | +0.55 / -0.55 |
-| error_200mv, -40 / 85 C (dB) | extracted core | -2 to 2 | +0.65 / -0.51 | +0.72 / -0.53 | +0.62 / -0.60 |
-| two_tone (dB) | extracted core | -0.5 to 0.5 | +0.009 | +0.019 | +0.004 |
-| frequency_response, 100 against 10 MHz (dB) | extracted core | -1 to 1 | -0.005 | -0.005 | -0.004 |
-| ripple, stretch (dB) | extracted core | 0.3 | 0.064 | 0.094 | 0.033 |
-| wake_settling, worst of three parts (us) | extracted core | 5 | 2.08 | 2.32 | 2.04 |
-| wake_40mv, project row, -40 / 85 C (us) | extracted core | 5 | 2.12 / 2.53 | 2.47 / 2.74 | 1.82 / 2.30 |
-| wake_200mv, project row, -40 / 85 C (us) | extracted core | 5 | 1.97 / 2.24 | 2.82 / 2.63 | 1.62 / 1.99 |
-| power_down_current (uA) | extracted core | 1 | 0.010 | 0.0007 | 0.46 |
-| active_power (mW) | extracted core | 0.6 | 0.287 | | |
-| amplifier_stability, phase margin (deg) | extracted core | 60 | 88 | 79 | 112 |
-| amplifier_stability_hold, project row, open (deg) | extracted core | 60 | 39 | 44 | 28 |
-| reference_startup, latest of reference, op-amp tail and DAC MSB (us) | extracted core | 1 | 0.34 | 0.35 | 0.59 |
-| dac_bit_before_hold, project row, hold fall less DAC MSB settling (us) | extracted core | 0 or more | 0.41 | 0.42 | 0.38 |
-| trimmed_offset, worst of 30 samples | extracted core | 0.5 | 0.24 | | |
-| untrimmed_offset, 3 sigma of 30 samples, stretch (mV) | extracted core | none | -2.40 / +2.79 | | |
-| error_40mv_vcm, project row, read at vcm 0.65 and 0.75 V (dB) | extracted core | -2 to 2 | +0.14 | +0.44 | -0.26 |
-| mismatch_temp_error, project row, 8 samples at -40 and 85 C (dB) | extracted core | -2 to 2 | -0.87 to +0.87 | | |
-| mismatch_temp_offset, project row, 8 samples at -40 and 85 C, open | extracted core | 0.5 | 0.62 | | |
+| function_tt: 100 mV peak, 10 MHz, trimmed (dB) | extracted core and op-amp | -1 to 1 | -0.01 | | |
+| function (dB) | extracted core and op-amp | -2 to 2 | -0.01 | +0.49 | -0.68 |
+| error_40mv, -40 / 85 C (dB) | extracted core and op-amp | -2 to 2 | +0.45 / -0.84 | +0.41 / -0.84 | +0.40 / -0.96 |
+| error_89mv, -40 / 85 C (dB) | extracted core and op-amp | -2 to 2 | +0.54 / -0.60 | +0.48 / -0.62 | +0.50 / -0.69 |
+| error_200mv, -40 / 85 C (dB) | extracted core and op-amp | -2 to 2 | +0.65 / -0.53 | +0.71 / -0.54 | +0.61 / -0.62 |
+| two_tone (dB) | extracted core and op-amp | -0.5 to 0.5 | +0.009 | +0.019 | +0.004 |
+| frequency_response, 100 against 10 MHz (dB) | extracted core and op-amp | -1 to 1 | -0.005 | -0.005 | -0.004 |
+| ripple, stretch (dB) | extracted core and op-amp | 0.3 | 0.067 | 0.083 | 0.039 |
+| wake_settling, worst of five parts (us) | extracted core and op-amp | 5 | 2.37 | 2.52 | 2.48 |
+| wake_40mv, project row, -40 / 85 C (us) | extracted core and op-amp | 5 | 2.41 / 2.83 | 2.72 / 3.13 | 2.02 / 2.73 |
+| wake_200mv, project row, -40 / 85 C (us) | extracted core and op-amp | 5 | 2.17 / 2.63 | 2.97 / 2.93 | 1.87 / 2.43 |
+| power_down_current (uA) | extracted core and op-amp | 1 | 0.016 | 0.0007 | 0.67 |
+| active_power (mW) | extracted core and op-amp | 0.6 | 0.301 | | |
+| amplifier_stability, phase margin (deg) | extracted core and op-amp | 60 | 108 | 98 | 136 |
+| amplifier_stability_hold, project row (deg) | extracted core and op-amp | 60 | 79 | 84 | 65 |
+| reference_startup, latest of reference, op-amp bias and DAC MSB (us) | extracted core and op-amp | 1 | 0.34 | 0.35 | 0.34 |
+| dac_bit_before_hold, project row, hold fall less DAC MSB settling (us) | extracted core and op-amp | 0 or more | 0.59 | 0.53 | 0.69 |
+| trimmed_offset, worst of 30 samples | extracted core and op-amp | 0.5 | 0.25 | | |
+| untrimmed_offset, 3 sigma of 30 samples, stretch (mV) | extracted core and op-amp | none | -2.42 / +2.69 | | |
+| error_40mv_vcm, project row, worst read at vcm 0.65 and 0.75 V (dB) | extracted core and op-amp | -2 to 2 | -0.19 | +0.41 | -0.96 |
+| mismatch_temp_error, project row, 8 samples at -40 and 85 C (dB) | extracted core and op-amp | -2 to 2 | -1.10 to +0.68 | | |
+| mismatch_temp_offset, project row, 8 samples at -40 and 85 C | extracted core and op-amp | 0.5 | 0.494 | | |
 | core_squarer, vs_sig - vs_rep at 100 mV DC (mV) | extracted core | 5 to 11 | 7.62 | 9.48 | 6.40 |
-| output_noise, project row, 1 Hz to 10 MHz (mV rms) | extracted core | 1 | 0.716 | 0.637 | 0.771 |
-| model_agreement, 100 mV peak, 10 MHz (dB) | model against extracted core | -0.5 to 0.5 | -0.009 | -0.043 | -0.010 |
-| model_k, project row, K at gain code 8 (V/V^2) | extracted core | 16 to 25 | 19.56 | 19.94 | 19.33 |
+| opamp_gain, open-loop gain in the difference network (dB) | extracted op-amp | 60 or more | 80.9 | 83.1 | 77.7 |
+| output_noise, project row, 1 Hz to 10 MHz (mV rms) | extracted core and op-amp | 1 | 0.701 | 0.626 | 0.750 |
+| model_agreement, 100 mV peak, 10 MHz (dB) | model against extracted core and op-amp | -0.5 to 0.5 | -0.009 | -0.041 | -0.011 |
+| model_k, project row, K at gain code 8 (V/V^2) | extracted core and op-amp | 16 to 25 | 19.58 | 19.95 | 19.35 |
 | logic_bench, failures | RTL and netlist | 0 | 0 | | |
 | logic_reset, unknown outputs | RTL and netlist | 0 | 0 | | |
 | logic_slack_slow, logic_slack_fast (ns) | routed logic | 0 or more | 40.34 slow, 40.14 fast | | |
 | logic_routing, violations | routed logic | 0 | 0 | | |
 
 Every stretch row of error within 1 dB is met at every corner and at -40 and
-85 C. The aim of 0.5 dB is not yet met, with +0.72 dB at slow and -40 C the
-worst. The trim picks gain codes 8 to 9 at the three corners. The datasheet
-(doc/datasheet.rst) gives every figure with its condition and source. The
-drawn core has no DRC error and matches its schematic in LVS. The project's
-kit-rule script measures every N+ area outside a well within 6.58 um of a
-substrate tie (LU.b, 20 um) and finds no wide-line spacing error.
+85 C, the worst being -0.96 dB at 40 mV peak, fast and 85 C. The aim of
+0.5 dB is not yet met. The trim picks gain codes 8 to 9 and offset code 256 at
+the three corners. The datasheet (doc/datasheet.rst) gives every figure with
+its condition and source. Both drawn blocks have no DRC error and match their
+schematics in LVS. The project's kit-rule script measures every N+ area
+outside a well within 6.58 um (core) and 9.80 um (op-amp) of a substrate tie
+(LU.b, 20 um) and finds no wide-line spacing error.
 
 signoff/rmsdet_crossings.toml runs the detector at three corners that cross
 the specification's ranges: fast_hot_low (ff, bcs passives, 1.08 V, 85 C, vcm
 0.75 V), ss_bcs (ss, bcs passives, 1.08 V, -40 C, vcm 0.65 V) and ff_wcs (ff,
 wcs passives, 1.32 V, -40 C, vcm 0.75 V). Its rows are the project's, and the
 rows of overdrive, steering, trim range and correction drift are read at -40
-and 85 C. The table below gives the same CI run, with the drawn core extracted
-and the other blocks from their schematics.
+and 85 C. The table below gives the same CI run, with the drawn core and
+op-amp extracted and the other blocks from their schematics.
 
 | Row | Limit | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|
-| function, 100 mV peak, trimmed (dB) | -2 to 2 | -0.69 | +0.60 | +0.44 |
+| function, 100 mV peak, trimmed (dB) | -2 to 2 | -0.72 | +0.58 | +0.43 |
 | gain_code at 27 C | 2 to 13 | 7 | 11 | 6 |
 | vov, -40 / 85 C (mV), open | 150 to 200 | 142.9 / 169.3 | 162.8 / 191.6 | 146.5 / 169.6 |
 | steer, -40 / 85 C (mV) | 200 or more | 202.2 / 239.4 | 230.3 / 271.0 | 207.2 / 239.9 |
-| trim_range at the squarer, -40 / 85 C (mV) | 16 or more | 17.94 / 17.90 | 21.61 / 22.54 | 18.43 / 17.37 |
-| correction_drift, -40 / 85 C (%), open | -2 to 2 | -0.21 / -0.46 | -1.71 / +2.56 | +3.00 / -2.93 |
-| opamp_margin, detector loop (deg) | 60 or more | 115 | 71 | 86 |
-| startup (us) | 1 | 0.59 | 0.39 | 0.51 |
-| dac_bit_before_hold (us) | 0 or more | 0.07 | 0.14 | 0.18 |
+| trim_range at the squarer, -40 / 85 C (mV) | 16 or more | 17.96 / 17.97 | 21.62 / 22.57 | 18.44 / 17.42 |
+| correction_drift, -40 / 85 C (%), open | -2 to 2 | -0.29 / -0.27 | -1.74 / +2.63 | +2.94 / -2.79 |
+| opamp_margin, detector loop (deg) | 60 or more | 138 | 91 | 105 |
+| startup (us) | 1 | 0.51 | 0.38 | 0.49 |
+| dac_bit_before_hold (us) | 0 or more | 0.34 | 0.22 | 0.42 |
 
-The rows still open, amplifier_stability_hold, mismatch_temp_offset and the
-crossing rows vov and correction_drift, stand in signoff/pending with their
-reasons and attempts, as does the CI time.
+The rows still open, the crossing rows vov and correction_drift, stand in
+signoff/pending with their reasons and attempts, as do the CI time, the
+active power above the budget of the op-amp's issue, and a 30-sample record
+of the op-amp as built.
 
-Two records outside CI are in doc/records, both made on commit 02c3edc, whose
-circuit is that of the CI run. Both simulate schematics with no layout
-extracted. The mismatch-over-temperature record (30
-samples at each corner) keeps every error within -1.18 to +1.06 dB, and 16 of
-its 180 offset ratios are over 0.5, up to 0.85 at fast and -40 C. The
-crossings record lists the blocks that miss a limit at eleven crossings of the
-specification's ranges.
+Two records outside CI are in doc/records. The mismatch-over-temperature
+record (30 samples at each corner, commit 9d46d37) simulates the drawn core
+from its extraction and the op-amp from its schematic, with its pair in units
+but its extra output sink still switched by hold. It keeps every error within
+-1.08 to +1.29 dB, and 18 of its 180 offset ratios are over 0.5, up to 1.09 at
+fast and 85 C. The crossings record (commit 2a5c097) runs the block benches
+on their schematics at eleven crossings of the specification's ranges and
+lists the blocks that miss a limit. The op-amp's block bench holds 75 deg of
+phase margin or more at every crossing.
 
 ## 4 Set-up
 

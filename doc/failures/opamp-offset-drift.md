@@ -135,6 +135,7 @@ drawn core is extracted with one instance for each unit.
 | 6e56f6e | attempt 1 | 12 / 7 / 14 | 1.047 (fast, 85 C) | 2.36 |
 | 04096c3 | attempt 2 | 6 / 8 / 11 | 0.967 (fast, 85 C) | 2.13 |
 | 02c3edc | attempt 2, with the tails of doc/failures/tail-vov-spread.md and the offset DAC of doc/failures/dac-leg-compliance.md | 4 / 3 / 9 | 0.845 (fast, -40 C) | 1.96 |
+| 9d46d37 | attempt 3, with the output sink still switched by hold (doc/failures/wake-hand-over.md), extracted core | 5 / 2 / 11 | 1.086 (fast, 85 C) | 1.60 |
 
 The worst error stays inside -2 to 2 dB in every record after 56f8042.
 
