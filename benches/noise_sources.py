@@ -118,7 +118,8 @@ def summarise(text, pair=None):
     """Root-sum-square of the sources by group, flicker and white, in V rms."""
     total, entries = parse(text)
     kept = sources(entries)
-    groups = GROUPS if pair is None else [("opamp_pair", pair)] + GROUPS[1:]
+    groups = GROUPS if pair is None else [(group, pair if group == "opamp_pair" else prefixes)
+                                          for group, prefixes in GROUPS]
 
     power = {group: 0.0 for group, _ in groups}
     flicker = white = 0.0

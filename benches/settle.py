@@ -47,30 +47,29 @@ TIMER_SOURCE = re.compile(r"^X\S+\s+ready\s+ibias\s+vdd\s+vdd\s+sg13_lv_pmos\b.*
 TIMER_3SIGMA = 0.054       # 1.8 % one sigma: XMPR against XMPB 1.75 %, the XMH1 threshold 0.3 %
 
 
-def offset_part(detector, name, change_um):
-    """A copy whose first replica finger is wider or narrower by change_um."""
-    finger = REPLICA_FINGER.search(detector.netlist)
-    if finger is None:
-        raise RuntimeError("the netlist holds no replica finger from drain to vs_rep with its gate on vcm")
-    line = finger.group(0)
+def resized(detector, name, device, what, width_um):
+    """A copy whose first device matching the pattern device gets width_um(old width)."""
+    found = device.search(detector.netlist)
+    if found is None:
+        raise RuntimeError(f"the netlist holds no {what}")
+    line = found.group(0)
     width = WIDTH.search(line)
     if width is None:
-        raise RuntimeError(f"the replica finger {line!r} gives no width in um")
-    changed = WIDTH.sub(f"w={float(width.group(1)) + change_um:g}u", line, count=1)
+        raise RuntimeError(f"the {what} {line!r} gives no width in um")
+    changed = WIDTH.sub(f"w={width_um(float(width.group(1))):g}u", line, count=1)
     return detector.variant(name, line, changed)
+
+
+def offset_part(detector, name, change_um):
+    """A copy whose first replica finger is wider or narrower by change_um."""
+    return resized(detector, name, REPLICA_FINGER, "replica finger from drain to vs_rep with its gate on vcm",
+                   lambda width: width + change_um)
 
 
 def timer_part(detector, name, change):
     """A copy whose hold-timer source is wider by the fraction change."""
-    source = TIMER_SOURCE.search(detector.netlist)
-    if source is None:
-        raise RuntimeError("the netlist holds no PMOS from ready to vdd with its gate on ibias")
-    line = source.group(0)
-    width = WIDTH.search(line)
-    if width is None:
-        raise RuntimeError(f"the timer source {line!r} gives no width in um")
-    changed = WIDTH.sub(f"w={float(width.group(1)) * (1 + change):.4g}u", line, count=1)
-    return detector.variant(name, line, changed)
+    return resized(detector, name, TIMER_SOURCE, "PMOS from ready to vdd with its gate on ibias",
+                   lambda width: width * (1 + change))
 
 
 def wake(detector, gain, offset, temp, zero, amplitude, name, sleep=None):
@@ -88,10 +87,10 @@ def wake(detector, gain, offset, temp, zero, amplitude, name, sleep=None):
     figure(f"{name}_us", settle * 1e6)
 
     # Highest reading after the hand-over, against the final one
-    released = [index for index, t in enumerate(time) if t > WAKE and hold[index] < detector.vdd / 2]
-    if not released:
+    released = next((index for index, t in enumerate(time) if t > WAKE and hold[index] < detector.vdd / 2), None)
+    if released is None:
         raise RuntimeError("hold never falls after en")
-    peak = max(reading[released[0]:])
+    peak = max(reading[released:])
     figure(f"{name}_peak_db", 10 * math.log10(peak / final))
     return settle
 
