@@ -9,7 +9,7 @@ CELLS     := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 PYTHON    ?= python3
 BUILD     := build/ctrl
 
-.PHONY: all ctrl model test signoff clean mismatch-temperature crossings law-sweep logic flow
+.PHONY: all ctrl model test signoff clean mismatch-temperature crossings law-sweep logic flow bench-cost
 
 all: ctrl layout model
 
@@ -107,6 +107,21 @@ mismatch-temperature: ctrl layout
 	  --corners $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) \
 	  --make "make mismatch-temperature MISMATCH_CORNERS=$(MISMATCH_CORNERS) MISMATCH_SAMPLES=$(MISMATCH_SAMPLES) JOBS=$(JOBS)" \
 	  --command "$(MISMATCH_RUN)" --output doc/records/mismatch_temperature.rst || status=1; \
+	exit $$status
+
+# Every configuration signed off with tools/cpu/ngspice first on PATH, which
+# logs the CPU time of each ngspice run; the table sums them by bench.
+COST_LOG          := $(RECORDS)/ngspice_cpu.log
+
+bench-cost: all
+	mkdir -p $(RECORDS)
+	rm -f $(COST_LOG)
+	status=0; for config in signoff/*.toml; do \
+	  case "$$config" in *.limits.toml) continue ;; esac; \
+	  NGSPICE_CPU_LOG=$(CURDIR)/$(COST_LOG) PATH=$(CURDIR)/tools/cpu:$$PATH \
+	    signoff run "$$config" -j $(JOBS) || status=1; \
+	done; \
+	$(PYTHON) tools/bench_cost.py $(COST_LOG) || status=1; \
 	exit $$status
 
 CROSSINGS_JOBS    ?= 3

@@ -7,19 +7,20 @@ import sys
 import traceback
 
 from benches import measure
-from benches.spice import Detector
+from benches.spice import Detector, close_session
 from rmsdet_trim import trim
 
 TRIM_TEMP = 27.0
 NOMINAL_GAIN = 8
 NOMINAL_OFFSET = 256
 
-# Tone runs are read after seven of the slowest averaging time constants
-# (0.6 us at the slow corner), whatever their frequency.
+# Tone runs start pre-charged, so their reading is within 0.1 % of its final
+# value after 2.2 us at every corner; it is read over the next five periods of
+# 10 MHz. 40 points a period are within 0.02 % of 100.
 TONE_FREQUENCY = 10e6
-TONE_START = 4.2e-6
-TONE_STOP = 4.7e-6
-TONE_STEP = 1e-9
+TONE_START = 2.2e-6
+TONE_STOP = 2.7e-6
+TONE_STEP = 2.5e-9
 
 SQUARER = {"squarer": "v(xdut.vs_sig) - v(xdut.vs_rep)"}    # probe of the squarer output
 
@@ -64,3 +65,5 @@ def main(body):
     except Exception:
         traceback.print_exc()
         sys.exit(1)
+    finally:
+        close_session()

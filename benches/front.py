@@ -13,7 +13,7 @@ import math
 from benches import measure
 from benches.common import NOMINAL_GAIN, NOMINAL_OFFSET, TRIM_TEMP, figure, main, row_temp
 from benches.measure import MeasureError
-from benches.spice import OFFSET_BITS, SimulationError
+from benches.spice import SKIP_PLAIN_NEWTON, SimulationError
 
 LEVEL = 0.1                                      # V, DC differential of the gain and overdrive points
 CODES = {"low": 0, "below": 224, "middle": NOMINAL_OFFSET, "above": 288, "high": 511}
@@ -32,7 +32,6 @@ AMMETERS = "\n".join([
 # The copy has its own supply, so that its current does not drop the
 # detector's vdd across the fixture's 1 Ohm.
 FRONT = """
-.param vd=0
 Vfront_supply front_vdd   0           DC {vdd}
 Xfront_bias   front_vdd 0 front_vdd 0 front_icore front_iamp front_idac rmsdet_bias
 Xfront_amp    front_iamp  front_iamp  front_vdd front_vdd sg13_lv_pmos w=4u l=1u
@@ -127,11 +126,12 @@ def drift_pct(value, reference):
 # Runs
 # -----------------------------------------------------------------------------
 
-def control():
+def control(detector):
+    """Each point alters the input and code sources and runs op on the loaded circuit."""
     lines = []
     for name, (code, volts) in POINTS.items():
-        lines += [f"alterparam ofs{bit}={code >> bit & 1}" for bit in range(OFFSET_BITS)]
-        lines += [f"alterparam vd={volts:g}", "reset", "op"]
+        sources = detector.sources(volts, NOMINAL_GAIN, code)
+        lines += ["destroy all"] + [f"alter {source} dc={value:.9g}" for source, value in sources.items()] + ["op"]
         for probe, expression in PROBES.items():
             lines += [f"let {probe}_{name} = {expression}", f'echo "RESULT {probe}_{name} = $&{probe}_{name}"']
     return "\n".join(lines)
@@ -143,8 +143,8 @@ def points(detector, temp, name):
     if top.count(DAC_LINE) != 1:
         raise SimulationError(f"the top level of ip/rmsdet.spice holds {top.count(DAC_LINE)} copies of {DAC_LINE!r}")
     detector.top_override = top.replace(DAC_LINE, AMMETERS)
-    body = FRONT + detector.fixture(NOMINAL_GAIN, NOMINAL_OFFSET, "DC {vcm+vd/2}", "DC {vcm-vd/2}")
-    _, values = detector.run(name, detector.deck(temp, body, control()))
+    body = FRONT + detector.fixture(NOMINAL_GAIN, NOMINAL_OFFSET, "DC {vcm}", "DC {vcm}") + f"\n{SKIP_PLAIN_NEWTON}"
+    _, values = detector.run(name, detector.deck(temp, body, control(detector)))
     found = {}
     for point in POINTS:
         for probe in PROBES:

@@ -3,12 +3,13 @@
 # =============================================================================
 
 from benches import measure
-from benches.common import NOMINAL_GAIN, NOMINAL_OFFSET, TONE_START, TONE_STOP, figure, main, row_temp, tone_reading
+from benches.common import (NOMINAL_GAIN, NOMINAL_OFFSET, TONE_START, TONE_STEP, TONE_STOP, figure, main, row_temp,
+                            tone_reading)
 
 AMPLITUDE = 0.1
 RUNS = {
-    "10mhz":  (10e6,  TONE_STOP, TONE_START, 1e-9),       # frequency, stop, start of mean, step
-    "100mhz": (100e6, TONE_STOP, TONE_START, 0.125e-9),   # 80 points a period
+    "10mhz":  (10e6,  TONE_STOP, TONE_START, TONE_STEP),    # frequency, stop, start of mean, step
+    "100mhz": (100e6, TONE_STOP, TONE_START, TONE_STEP / 10),
 }
 
 

@@ -7,7 +7,6 @@ from benches.common import figure, main, row_temp, tone_10mhz, trimmed
 
 SMALL = 0.02
 AMPLITUDES = {"40mv": 0.04, "200mv": 0.2}
-STEP = 2e-9      # 50 points a period, so that 30 samples at three corners fit in a record run
 
 
 def bench(detector):
@@ -18,11 +17,11 @@ def bench(detector):
     # readings at the row's temperature
     zero = detector.reading_dc(0.0, gain, offset, temp)
     figure("zero_mv", zero * 1e3)
-    small = tone_10mhz(detector, SMALL, gain, offset, temp, "tone_20mv", STEP)
+    small = tone_10mhz(detector, SMALL, gain, offset, temp, "tone_20mv")
     figure("reading_20mv_mv", small * 1e3)
     readings = {}
     for name, amplitude in AMPLITUDES.items():
-        readings[name] = tone_10mhz(detector, amplitude, gain, offset, temp, f"tone_{name}", STEP)
+        readings[name] = tone_10mhz(detector, amplitude, gain, offset, temp, f"tone_{name}")
         figure(f"reading_{name}_mv", readings[name] * 1e3)
 
     # figures

@@ -15,6 +15,10 @@ OSDI = ROOT / "build" / "model" / "rmsdet.osdi"
 TARGET_K = 20.0
 AMPLITUDE = 0.1
 
+# The model's mean reading falls with the time step (1.4 % low at 2.5 ns and
+# 0.3 % at 1 ns, tt), so its runs, which cost well under a second, take 0.1 ns.
+MODEL_STEP = 0.1e-9
+
 # DC levels of the fit. The upper one squares to the mean square of a
 # 200 mV-peak tone, so the reading stays inside the output range.
 LEVEL = TRIM_LEVEL_V
@@ -23,7 +27,7 @@ UPPER_LEVEL = TRIM_LEVEL_V * math.sqrt(2)
 # Step of the DC input, from zero to LEVEL
 STEP_AT = 0.2e-6
 STEP_STOP = 4.6e-6
-STEP_TIME_STEP = 2e-9
+STEP_TIME_STEP = 10e-9     # no tone: the truncation error sets the step at the edge
 SETTLED = 0.02           # largest unsettled share at the end of the step run
 
 # Law sweep, 20 to 200 mV peak in 1 dB steps, with transistor points beside it
@@ -213,11 +217,11 @@ def law_sweep(detector, model, fitted, temp):
     for step in SWEEP_DB:
         amplitude = SWEEP_LOW * 10 ** (step / 20)
         rows.append({"amplitude": amplitude,
-                     "model": tone_10mhz(model, amplitude, gain, offset, temp, f"law_{step:02d}db")})
+                     "model": tone_10mhz(model, amplitude, gain, offset, temp, f"law_{step:02d}db", MODEL_STEP)})
     for amplitude in SWEEP_TRANSISTORS:
         name = f"{amplitude * 1e3:.0f}mv"
         rows.append({"amplitude": amplitude,
-                     "model": tone_10mhz(model, amplitude, gain, offset, temp, f"law_{name}"),
+                     "model": tone_10mhz(model, amplitude, gain, offset, temp, f"law_{name}", MODEL_STEP),
                      "transistors": tone_10mhz(detector, amplitude, gain, offset, temp, f"law_transistors_{name}")})
     return sorted(rows, key=lambda row: (row["amplitude"], "transistors" in row))
 
@@ -246,7 +250,7 @@ def bench(detector):
     model = model_detector(detector, parameters)
     gain, offset = fitted["gain_code"], fitted["offset_code"]
     transistors = tone_10mhz(detector, AMPLITUDE, gain, offset, temp, "tone_transistors")
-    behavioural = tone_10mhz(model, AMPLITUDE, gain, offset, temp, "tone_model")
+    behavioural = tone_10mhz(model, AMPLITUDE, gain, offset, temp, "tone_model", MODEL_STEP)
     figure("reading_mv", transistors * 1e3)
     figure("model_reading_mv", behavioural * 1e3)
     figure("error_db", measure.ratio_db(behavioural, transistors))

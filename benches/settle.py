@@ -25,10 +25,10 @@ from benches.common import (NOMINAL_GAIN, NOMINAL_OFFSET, SQUARER, TONE_FREQUENC
                             row_temp, trimmed)
 
 AMPLITUDES = {"40mv": 0.04, "100mv": 0.1, "200mv": 0.2}
-WAKE = 1e-6                # en rises here, after a real power-down
-STOP = 7e-6
-FINAL = (5e-6, STOP)       # eight averaging time constants after en at the slow corner
-STEP = 2e-9                # 50 points a period; the reading is judged against its own final value
+WAKE = 0.3e-6              # en rises here, after a real power-down
+STOP = WAKE + 6e-6
+FINAL = (WAKE + 4e-6, STOP)  # eight averaging time constants after en at the slow corner
+STEP = 5e-9                # 20 points a period; the truncation error holds the step near 6 ns anyway
 TOLERANCE_DB = 0.5
 
 # First device with its gate on vcm and its channel from drain to vs_rep

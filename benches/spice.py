@@ -12,7 +12,9 @@ import copy
 import math
 import os
 import re
+import select
 import subprocess
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,6 +28,15 @@ OFFSET_BITS = 9
 
 OPERATING_POINT_FAILED = re.compile(r"source stepping failed|op failed|operating point could not be simulated", re.I)
 RETRY_OPTIONS = ".options gmin=1e-11"
+RUN_FAILED = re.compile(r"^Error|^ngspice exited|no simulations run|simulation\(s\) aborted|Timestep too small",
+                        re.M | re.I)
+
+# An enabled detector never converges by plain Newton from the junction
+# guess, so its operating points go straight to gmin stepping. The power-down
+# state does converge plainly, and keeps the kit's default path.
+SKIP_PLAIN_NEWTON = ".options noopiter"
+
+SESSION_TIMEOUT = 900      # s for one operating point of an open session
 
 
 class SimulationError(RuntimeError):
@@ -126,8 +137,8 @@ class Detector:
     # ------------------------------------------------------------------
     # Running
     # ------------------------------------------------------------------
-    def run(self, name, deck):
-        """Run one deck in its own folder and return its RESULT lines."""
+    def _folder(self, name):
+        """A new run folder with the ngspice start-up file of this detector."""
         self.runs += 1
         folder = self.folder / f"{self.tag}{self.runs:03d}_{name}"
         folder.mkdir(parents=True, exist_ok=True)
@@ -135,6 +146,12 @@ class Detector:
             "set ngbehavior=hsa\nset num_threads=1\n"
             + "".join(f"osdi '{PDK / 'libs.tech/ngspice/osdi' / osdi}'\n" for osdi in OSDI)
             + "".join(f"osdi '{osdi}'\n" for osdi in self.extra_osdi))
+        return folder
+
+    def run(self, name, deck):
+        """Run one deck in its own folder and return its RESULT lines."""
+        close_session()
+        folder = self._folder(name)
         log = self._ngspice(folder, deck)
         if OPERATING_POINT_FAILED.search(log):
             # The power-down state leaves nodes held only by leakage, and the
@@ -143,7 +160,7 @@ class Detector:
             (folder / "run_first.log").write_text(log)
             deck = deck.replace("\n.control\n", f"\n{RETRY_OPTIONS}\n.control\n", 1)
             log = self._ngspice(folder, deck)
-        if re.search(r"^Error|^ngspice exited|no simulations run|simulation\(s\) aborted|Timestep too small", log, re.M | re.I):
+        if RUN_FAILED.search(log):
             raise SimulationError(f"ngspice failed in {folder}: see run.log")
         if OPERATING_POINT_FAILED.search(log) or re.search(r"transient operating point", log, re.I):
             raise SimulationError(f"operating point did not converge in {folder}")
@@ -164,17 +181,42 @@ class Detector:
         return log
 
     def dc(self, volts, gain, offset, temp=27.0, probes=None):
-        """Operating point for a DC differential input: vout - vzero and probes."""
+        """Operating point for a DC differential input: vout - vzero and probes.
+
+        The operating points of one temperature share one ngspice process,
+        which alters the code and input sources between them. One that fails
+        to converge there is run again on its own deck, with the gmin retry.
+        """
         probes = {"reading": "v(vout) - v(vzero)", **(probes or {})}
         body = self.fixture(gain, offset, f"DC {self.vcm + volts / 2:.6g}", f"DC {self.vcm - volts / 2:.6g}")
-        control = ["op"]
-        for name, expression in probes.items():
-            control += [f"let {name} = {expression}", f'echo "RESULT {name} = $&{name}"']
-        _, values = self.run("dc", self.deck(temp, body, "\n".join(control)))
+        values = self._session(temp).op(self.sources(volts, gain, offset), probes)
+        if values is None:
+            control = ["op"]
+            for name, expression in probes.items():
+                control += [f"let {name} = {expression}", f'echo "RESULT {name} = $&{name}"']
+            _, values = self.run("dc", self.deck(temp, body, "\n".join(control)))
         missing = set(probes) - set(values)
         if missing:
             raise SimulationError(f"the operating point printed no {', '.join(sorted(missing))}")
         return values
+
+    def sources(self, volts, gain, offset):
+        """Values of the fixture's input and code sources, by source name."""
+        self.fixture(gain, offset, "DC 0", "DC 0")       # range check of the codes
+        values = {"vsp": self.vcm + volts / 2, "vsn": self.vcm - volts / 2}
+        values |= {f"vgain{bit}": self.vdd * (gain >> bit & 1) for bit in range(GAIN_BITS)}
+        values |= {f"vofs{bit}": self.vdd * (offset >> bit & 1) for bit in range(OFFSET_BITS)}
+        return values
+
+    def _session(self, temp):
+        """The open operating-point session of this detector at temp, or a new one."""
+        global _SESSION
+        deck = self.deck(temp, self.fixture(0, 0, f"DC {self.vcm:.6g}", f"DC {self.vcm:.6g}"), "")
+        deck = deck.replace("\n.control\n\n.endc\n", f"\n{SKIP_PLAIN_NEWTON}\n")
+        if _SESSION is None or _SESSION.deck != deck:
+            close_session()
+            _SESSION = Session(self._folder("dc_session"), deck)
+        return _SESSION
 
     def reading_dc(self, volts, gain, offset, temp=27.0):
         """vout - vzero for a DC differential input, from an operating point."""
@@ -203,6 +245,8 @@ class Detector:
             body += f"\nVsp2 sp2 0 {plus[1]}\nVsn2 sn2 0 {minus[1]}"
         elif len(tones) != 1:
             raise ValueError("one or two tones")
+        if enable == "DC {vdd}":
+            body += f"\n{SKIP_PLAIN_NEWTON}"
         saved = " ".join(f"v({node})" for node in save)
         control = "\n".join([
             f"save {saved}",
@@ -211,6 +255,98 @@ class Detector:
         ])
         folder, _ = self.run(name, self.deck(temp, body, control))
         return read_wrdata(folder / "wave.txt", len(save))
+
+
+class Session:
+    """One ngspice process in pipe mode that answers operating points.
+
+    Each point alters the named sources and runs op on the same loaded
+    circuit, so a mismatch sample keeps its draw and the kit's libraries are
+    read once. The whole exchange is kept in session.log beside the deck.
+    """
+
+    def __init__(self, folder, deck):
+        self.folder = folder
+        self.deck = deck
+        self.count = 0
+        self.buffer = ""
+        (folder / "run.sp").write_text(deck)
+        self.log = (folder / "session.log").open("w")
+        self.process = subprocess.Popen(["ngspice", "-p", "run.sp"], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.exchange([])
+
+    def exchange(self, commands):
+        """Send commands and return what ngspice printed until they were done."""
+        self.count += 1
+        done = f"SESSION_DONE {self.count}"
+        text = "".join(f"{command}\n" for command in commands + [f"echo {done}"])
+        self.log.write(text)
+        try:
+            self.process.stdin.write(text.encode())
+            self.process.stdin.flush()
+        except BrokenPipeError as error:
+            raise SimulationError(f"ngspice left the session in {self.folder}") from error
+        marker = re.compile(rf"^{done}$", re.M)
+        deadline = time.monotonic() + SESSION_TIMEOUT
+        stream = self.process.stdout.fileno()
+        while not (found := marker.search(self.buffer)):
+            remaining = deadline - time.monotonic()
+            if remaining <= 0:
+                raise SimulationError(f"the session in {self.folder} gave no answer in {SESSION_TIMEOUT} s")
+            ready, _, _ = select.select([stream], [], [], remaining)
+            if ready:
+                chunk = os.read(stream, 1 << 16)
+                if not chunk:
+                    raise SimulationError(f"ngspice left the session in {self.folder}: see session.log")
+                self.buffer += chunk.decode(errors="replace")
+        answer, self.buffer = self.buffer[:found.start()], self.buffer[found.end():]
+        self.log.write(answer)
+        self.log.flush()
+        return answer
+
+    def op(self, sources, probes):
+        """RESULT values of probes at one operating point, or None where op failed.
+
+        Old plots are destroyed first, so a failed op leaves no stale vector
+        for the probes to read. ngspice answers a failed op with a transient
+        one, which counts as failed too.
+        """
+        commands = ["destroy all"] + [f"alter {name} dc={value:.9g}" for name, value in sources.items()] + ["op"]
+        for name, expression in probes.items():
+            commands += [f"let {name} = {expression}", f'echo "RESULT {name} = $&{name}"']
+        answer = self.exchange(commands)
+        values = {match.group(1): float(match.group(2))
+                  for match in re.finditer(r"^RESULT (\S+) = (\S+)", answer, re.M)}
+        failed = OPERATING_POINT_FAILED.search(answer) or RUN_FAILED.search(answer)
+        if failed or re.search(r"transient op", answer, re.I) or set(probes) - set(values):
+            return None
+        return values
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write(b"quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            try:
+                self.process.wait(timeout=60)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+
+_SESSION = None
+
+
+def close_session():
+    """End the open operating-point session, if any, so one ngspice runs at a time."""
+    global _SESSION
+    if _SESSION is not None:
+        session, _SESSION = _SESSION, None
+        session.close()
 
 
 def start_phase(amplitudes):

@@ -43,7 +43,10 @@ save @n.xdut_a.xbias.xmo1.nsg13_lv_pmos[ids] @n.xdut_a.xbias.xms5.nsg13_lv_nmos[
 save @n.xdut_b.xbias.xmo1.nsg13_lv_pmos[ids] @n.xdut_b.xbias.xms5.nsg13_lv_nmos[ids] @n.xdut_b.xdac.xb8.nsg13_lv_pmos[ids]
 save @n.xdut_a.xbias.xms6.nsg13_lv_nmos[ids] v(xdut_a.hold) v(vdd_a)
 save i(vr)
-tran 2n 6u 0 2n
+
+* No tone is applied, so the truncation error, not the 10 ns bound, sets the
+* step at every edge.
+tran 10n 6u 0 10n
 
 * Reference (core mirror output), op-amp bias and DAC MSB current, each case.
 * The op-amp's share is its bias feed from rmsdet_bias, because the drawn

@@ -5,14 +5,14 @@
 import math
 
 from benches import measure
-from benches.common import NOMINAL_GAIN, NOMINAL_OFFSET, TONE_START, figure, main, row_temp, tone_reading
+from benches.common import NOMINAL_GAIN, NOMINAL_OFFSET, TONE_START, TONE_STEP, figure, main, row_temp, tone_reading
 
 # 10 and 12 MHz at 100 mV peak each: 100 mV rms, 200 mV peak, a 2 MHz beat
 TWO_TONES = [(0.1, 10e6), (0.1, 12e6)]
 ONE_TONE = [(0.1 * math.sqrt(2), 10e6)]
 START = TONE_START
-STOP = START + 2e-6        # four beat periods
-STEP = 1e-9
+STOP = round(START + 2e-6, 12)   # four beat periods
+STEP = TONE_STEP           # 33 points a period at 12 MHz
 
 
 def bench(detector):

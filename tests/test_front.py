@@ -8,6 +8,7 @@ import pytest
 
 from benches import front
 from benches.measure import MeasureError
+from benches.spice import Detector
 
 CODES = sorted(front.CODES.values())
 
@@ -171,8 +172,14 @@ def test_drift_refuses_bad_values(value, reference):
 # Deck
 # ------------------------------------------------------------------------------
 
-def test_control_sets_every_code_bit():
-    text = front.control()
-    assert text.count("\nop") + text.startswith("op") == len(front.POINTS)
-    assert "alterparam ofs8=1" in text and "alterparam ofs0=1" in text
+def test_control_sets_every_code_bit(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n.param vcm=0.7\n")
+    detector = Detector(tmp_path, header, header)
+    text = front.control(detector)
+    assert text.count("\nop\n") == len(front.POINTS)
+    assert "alter vofs8 dc=1.2" in text and "alter vofs0 dc=1.2" in text
+    assert "alter vofs8 dc=0" in text
+    assert "alter vsp dc=0.75" in text and "alter vsn dc=0.65" in text
+    assert "alter vsp dc=0.65" in text and "alter vsn dc=0.75" in text
     assert 'echo "RESULT current_high = $&current_high"' in text

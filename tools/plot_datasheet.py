@@ -13,7 +13,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt    # noqa: E402
 
-EN_RISE = 1e-6                     # settle bench: en rises at 1 us
+EN_RISE = 0.3e-6                   # settle bench: en rises at 0.3 us (WAKE)
 CORNERS = ["tt", "slow", "fast"]
 AMPLITUDES_MV = [40, 89, 200]
 FIGURE_SIZE = (6.0, 3.6)
