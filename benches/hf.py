@@ -9,7 +9,7 @@ from benches.common import (NOMINAL_GAIN, NOMINAL_OFFSET, TONE_START, TONE_STEP,
 AMPLITUDE = 0.1
 RUNS = {
     "10mhz":  (10e6,  TONE_STOP, TONE_START, TONE_STEP),    # frequency, stop, start of mean, step
-    "100mhz": (100e6, TONE_STOP, TONE_START, TONE_STEP / 10),
+    "100mhz": (100e6, TONE_STOP, TONE_START, TONE_STEP / 8),      # 32 points a period
 }
 
 

@@ -1,20 +1,24 @@
 # =============================================================================
 # settle.py -- wake from power-down with a tone applied
 # =============================================================================
-"""Wake settling at 40, 100 and 200 mV peak, nominal and offset parts.
+"""Wake settling of nominal, offset and hold-timer parts.
 
 A trimmed part relies on the offset DAC, so its wake also waits for the DAC
 current. The offset parts widen or narrow one replica finger by 0.75 um, 7.5 %
 of one replica device, which moves the replica source node by about 3 mV, and
 are trimmed at 27 C before the wake. The finger is found in the schematic and
-in the extracted core alike. One run covers every amplitude, so the trims and
-the zero-input readings are shared.
+in the extracted core alike. One run covers every amplitude of its rows, so
+the trims and the zero-input readings are shared.
 
-Two more parts at nominal codes wake at 40 and 100 mV, where a hand-over
-error of a millivolt is a large share of the 0.5 dB band: one after a sleep of
-only 150 ns, and one whose hold timer is 3 sigma short. The timer part widens
-the timer's current source, the PMOS from ready to vdd with its gate on ibias,
-by the timer's 3-sigma mismatch.
+Two more parts at nominal codes wake where a hand-over error of a millivolt is
+a large share of the 0.5 dB band: one after a sleep of only 150 ns, and one
+whose hold timer is 3 sigma short. The timer part widens the timer's current
+source, the PMOS from ready to vdd with its gate on ibias, by the timer's
+3-sigma mismatch.
+
+This bench wakes every part at 100 mV peak at the corner's temperature, for
+wake_settling. The wake bench wakes them at 40 and 200 mV peak at the ends of
+the temperature range, for wake_40mv and wake_200mv.
 """
 
 import math
@@ -41,7 +45,6 @@ OFFSET_PARTS = {
 }
 
 # Hold-timer parts
-HAND_OVER_AMPLITUDES = ("40mv", "100mv")
 SHORT_SLEEP = 150e-9       # en low for this long just before WAKE
 TIMER_SOURCE = re.compile(r"^X\S+\s+ready\s+ibias\s+vdd\s+vdd\s+sg13_lv_pmos\b.*$", re.M)
 TIMER_3SIGMA = 0.054       # 1.8 % one sigma: XMPR against XMPB 1.75 %, the XMH1 threshold 0.3 %
@@ -95,7 +98,7 @@ def wake(detector, gain, offset, temp, zero, amplitude, name, sleep=None):
     return settle
 
 
-def wakes(detector, gain, offset, temp, part, times, levels=AMPLITUDES, zero=None, sleep=None):
+def wakes(detector, gain, offset, temp, part, times, levels, zero=None, sleep=None):
     if zero is None:
         zero = detector.reading_dc(0.0, gain, offset, temp=temp)
     for level in levels:
@@ -103,22 +106,26 @@ def wakes(detector, gain, offset, temp, part, times, levels=AMPLITUDES, zero=Non
     return zero
 
 
-def bench(detector):
+def wake_parts(detector, levels, hand_over_levels):
+    """Settling times of every part at levels, the hold-timer parts at hand_over_levels."""
     temp = row_temp()
-    times = {level: [] for level in AMPLITUDES}
-    zero = wakes(detector, NOMINAL_GAIN, NOMINAL_OFFSET, temp, "nominal", times)
-    wakes(detector, NOMINAL_GAIN, NOMINAL_OFFSET, temp, "short_sleep", times, HAND_OVER_AMPLITUDES, zero, SHORT_SLEEP)
+    times = {level: [] for level in levels}
+    zero = wakes(detector, NOMINAL_GAIN, NOMINAL_OFFSET, temp, "nominal", times, levels)
+    wakes(detector, NOMINAL_GAIN, NOMINAL_OFFSET, temp, "short_sleep", times, hand_over_levels, zero, SHORT_SLEEP)
     timer = timer_part(detector, "timer_short", TIMER_3SIGMA)
-    wakes(timer, NOMINAL_GAIN, NOMINAL_OFFSET, temp, "timer_short", times, HAND_OVER_AMPLITUDES)
+    wakes(timer, NOMINAL_GAIN, NOMINAL_OFFSET, temp, "timer_short", times, hand_over_levels)
     for name, change in OFFSET_PARTS.items():
         part = offset_part(detector, name, change)
         squarer = part.dc(0.0, NOMINAL_GAIN, NOMINAL_OFFSET, TRIM_TEMP, SQUARER)["squarer"]
         figure(f"{name}_squarer_mv", squarer * 1e3)
         codes = trimmed(part, prefix=f"{name}_")
-        wakes(part, codes.gain_code, codes.offset_code, temp, name, times)
+        wakes(part, codes.gain_code, codes.offset_code, temp, name, times, levels)
+    return times
+
+
+def bench(detector):
+    times = wake_parts(detector, ("100mv",), ("100mv",))
     figure("time_us", max(times["100mv"]) * 1e6)
-    figure("time_40mv_us", max(times["40mv"]) * 1e6)
-    figure("time_200mv_us", max(times["200mv"]) * 1e6)
 
 
 if __name__ == "__main__":

@@ -53,12 +53,15 @@ def footnote(fig, label):
 # Wake
 # -----------------------------------------------------------------------------
 
-def plot_wake(spec, corner, temp, label, output):
+def plot_wake(spec, corner, temp_c, temp, label, output):
+    """The settle bench wakes at 100 mV at the corner, the wake bench at 40 and 200 mV at temp_c."""
+    runs = {40: spec / "wake" / f"{corner}_temp_{temp_c}", 100: spec / "settle" / corner,
+            200: spec / "wake" / f"{corner}_temp_{temp_c}"}
     fig, ax = plt.subplots(figsize=FIGURE_SIZE)
-    for amplitude in (40, 100, 200):
-        folders = sorted((spec / "settle" / corner).glob(f"*_wake_nominal_{amplitude}mv"))
+    for amplitude, run in runs.items():
+        folders = sorted(run.glob(f"*_wake_nominal_{amplitude}mv"))
         if len(folders) != 1:
-            raise SystemExit(f"expected one wake run of {amplitude} mV at {corner}, found {len(folders)}")
+            raise SystemExit(f"expected one wake run of {amplitude} mV in {run}, found {len(folders)}")
         time, reading = wave(folders[0] / "wave.txt")
         final = reading[-1]
         ax.plot([(t - EN_RISE) * 1e6 for t in time], [r / final for r in reading], label=f"{amplitude} mV peak")
@@ -170,7 +173,8 @@ def main():
 
     args.out.mkdir(parents=True, exist_ok=True)
     if args.spec is not None:
-        plot_wake(args.spec, "slow", "ss, wcs passives, 1.08 V, -40 C", args.label, args.out / "rmsdet_wake_slow.png")
+        plot_wake(args.spec, "slow", -40, "ss, wcs passives, 1.08 V, -40 C", args.label,
+                  args.out / "rmsdet_wake_slow.png")
         plot_error(args.spec, args.label, args.out / "rmsdet_error.png")
     if args.law is not None:
         plot_law(args.law, args.law_label or args.label, args.out / "rmsdet_law.png")
