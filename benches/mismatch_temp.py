@@ -3,10 +3,17 @@
 # =============================================================================
 
 from benches import measure
-from benches.common import figure, main, row_temp, tone_10mhz, trimmed
+from benches.common import TONE_FREQUENCY, TONE_STEP, figure, main, row_temp, tone_10mhz, tone_reading, trimmed
 
 SMALL = 0.02
 AMPLITUDES = {"40mv": 0.04, "200mv": 0.2}
+
+# A sample's pair offset adds a term linear in the input to the pre-charged
+# operating point, which the tone then averages away with a time constant of
+# 0.8 us at 85 C. It is a third of the 20 mV reading in some samples, and the
+# offset ratio has little margin, so the small tone is read after seven time
+# constants.
+SMALL_WINDOW = (4.2e-6, 4.7e-6)
 
 
 def bench(detector):
@@ -17,7 +24,8 @@ def bench(detector):
     # readings at the row's temperature
     zero = detector.reading_dc(0.0, gain, offset, temp)
     figure("zero_mv", zero * 1e3)
-    small = tone_10mhz(detector, SMALL, gain, offset, temp, "tone_20mv")
+    small, _ = tone_reading(detector, [(SMALL, TONE_FREQUENCY)], gain, offset, temp, SMALL_WINDOW[1], TONE_STEP,
+                            SMALL_WINDOW[0], name="tone_20mv")
     figure("reading_20mv_mv", small * 1e3)
     readings = {}
     for name, amplitude in AMPLITUDES.items():

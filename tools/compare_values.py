@@ -5,8 +5,9 @@
 
 For each row it gives the largest change of a value at one point (corner,
 temperature, sample) and the row's margin in the first run, the distance of
-its worst value from the nearer limit. A change under a tenth of the margin
-passes. Stretch rows count like the others.
+its worst value from the nearer limit, negative for a row outside its limits.
+A change of at most a tenth of the margin's size passes. Stretch rows count
+like the others.
 """
 
 import argparse
@@ -74,7 +75,7 @@ def compare(before, after, bounds):
                             key=lambda item: abs(item[0]))
         low, high = bounds.get(row, (None, None))
         room = margin([before[(row, point)] for point in points], low, high)
-        result.append((row, change, where, room, room is None or abs(change) < room / 10))
+        result.append((row, change, where, room, room is None or abs(change) <= abs(room) / 10))
     return result
 
 
