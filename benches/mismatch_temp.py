@@ -10,9 +10,9 @@ AMPLITUDES = {"40mv": 0.04, "200mv": 0.2}
 
 # A sample's pair offset adds a term linear in the input to the pre-charged
 # operating point, which the tone then averages away with a time constant of
-# 0.8 us at 85 C. It is a third of the 20 mV reading in some samples, and the
-# offset ratio has little margin, so the small tone is read after seven time
-# constants.
+# 0.8 us at 85 C. In one sample it is over a third of the 20 mV signal, and
+# the offset ratio has little margin, so the small tone is read after seven
+# time constants.
 SMALL_WINDOW = (4.2e-6, 4.7e-6)
 
 

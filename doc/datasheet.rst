@@ -104,8 +104,8 @@ takes 8 to 13 readings.
 5 Electrical characteristics
 ============================
 
-Every figure below is from the CI run of commit 5ce0c2e (`bash .ci/run` on a
-clean clone with an empty environment, which runs `signoff run` on
+Every figure below is from the CI run of commit e39c68b (`bash .ci/run` on a
+clean clone with an empty HOME, which runs `signoff run` on
 signoff/rmsdet.toml, signoff/rmsdet_core.toml and signoff/rmsdet_opamp.toml).
 The detector rows simulate the drawn core and the drawn op-amp from their
 capacitance extraction and the other blocks from their schematics with
@@ -129,7 +129,7 @@ after the 27 C trim.
    * - Error at 40 mV peak
      - 10 MHz, -40 / 85 C
      - +/-2 dB
-     - +0.45, -0.84 / +0.41, -0.84 / +0.40, -0.96 dB
+     - +0.45, -0.84 / +0.42, -0.84 / +0.40, -0.96 dB
      - extracted core and op-amp
    * - Error at 89 mV peak
      - 10 MHz, -40 / 85 C
@@ -139,32 +139,37 @@ after the 27 C trim.
    * - Error at 200 mV peak
      - 10 MHz, -40 / 85 C
      - +/-2 dB
-     - +0.65, -0.53 / +0.71, -0.54 / +0.61, -0.62 dB
+     - +0.65, -0.53 / +0.72, -0.54 / +0.61, -0.62 dB
      - extracted core and op-amp
    * - Two equal tones against one
      - same mean square, 10 MHz
      - +/-0.5 dB
-     - +0.009 / +0.019 / +0.004 dB
+     - +0.008 / +0.018 / +0.003 dB
      - extracted core and op-amp
    * - Frequency response
      - 100 MHz against 10 MHz, 100 mV peak
      - +/-1 dB
-     - -0.005 / -0.005 / -0.004 dB
+     - -0.006 / -0.007 / -0.005 dB
      - extracted core and op-amp
    * - Ripple at vout
      - 10 MHz, 100 mV peak
      - 0.3 dB (stretch)
-     - 0.067 / 0.083 / 0.039 dB
+     - 0.064 / 0.080 / 0.036 dB
+     - extracted core and op-amp
+   * - Wake to within 0.5 dB
+     - 100 mV peak, nominal, two 3 mV offset parts, a 150 ns sleep and a 3-sigma short hold, corner temperature
+     - 5 us
+     - 2.33 / 2.52 / 2.49 us
      - extracted core and op-amp
    * - Wake to within 0.5 dB
      - 40 mV peak, nominal, two 3 mV offset parts, a 150 ns sleep and a 3-sigma short hold, -40 / 85 C
      - 5 us
-     - 2.41, 2.83 / 2.72, 3.13 / 2.02, 2.73 us
+     - 2.38, 2.84 / 2.72, 3.14 / 2.02, 2.73 us
      - extracted core and op-amp
    * - Wake to within 0.5 dB
      - 200 mV peak, nominal and offset parts, -40 / 85 C
      - 5 us
-     - 2.17, 2.63 / 2.97, 2.93 / 1.87, 2.43 us
+     - 2.18, 2.63 / 2.92, 2.93 / 1.87, 2.44 us
      - extracted core and op-amp
    * - Reference start-up
      - latest of reference, op-amp bias and DAC MSB, from en
@@ -229,7 +234,7 @@ after the 27 C trim.
    * - Model against transistors
      - 100 mV peak, 10 MHz, same codes
      - +/-0.5 dB
-     - -0.009 / -0.041 / -0.011 dB
+     - +0.008 / -0.024 / +0.007 dB
      - model and extracted core and op-amp
    * - Gain K at gain code 8
      - 27 C, DC levels of the trim
@@ -269,8 +274,8 @@ the DC-fitted compression overshoots toward 200 mV.
 7 Error against amplitude and temperature
 =========================================
 
-The error after the 27 C trim stays within -0.96 to +0.71 dB at every corner,
-amplitude and end of the temperature range (CI run of commit 5ce0c2e,
+The error after the 27 C trim stays within -0.96 to +0.72 dB at every corner,
+amplitude and end of the temperature range (CI run of commit e39c68b,
 extracted core and op-amp). It is positive at -40 C and negative at 85 C, as
 K at tap 0 still moves by about +0.5 dB at -40 C and -0.5 dB at 85 C at the
 crossings (crossings record of 2a5c097). The 40 mV reading at 85 C loses a
@@ -291,7 +296,8 @@ ratios exceed 0.5, up to 1.09 at fast and 85 C (`make mismatch-temperature` on
 commit 9d46d37, extracted core, recorded in the mismatch-over-temperature
 record). That op-amp was simulated from its schematic, with the pair in units
 but its extra output sink still switched by hold. For the op-amp as built,
-only the eight samples at tt of CI exist, which read 0.494 at most. For
+only the eight samples at tt of CI exist, which read 0.494 at most (CI run
+of commit e39c68b). For
 trimmed parts far from code 256 the offset DAC's own correction drift is now
 the larger share of the move (doc/failures/opamp-offset-drift.md).
 
@@ -300,37 +306,45 @@ the larger share of the move (doc/failures/opamp-offset-drift.md).
 
 The op-amp leaves its hold 0.80, 0.83 and 0.90 us after en at tt, slow and
 fast, by which time the offset DAC's bits are within 2 % of their final
-current, 0.53 us or more earlier (startup deck, CI run of commit 5ce0c2e,
+current, 0.53 us or more earlier (startup deck, CI run of commit e39c68b,
 extracted core and op-amp). The hold timer runs on a copy of the op-amp's
 bias, so the hold lengthens at hot corners as the follower slows, and it ends
 21 to 29 % of its length after the follower is within 2 mV of vzero at the
 corners and at -40 and 85 C, against a timer mismatch of 5.4 % at 3 sigma
 (doc/failures/wake-hand-over.md). The reading then rises from zero with the
 averaging time constant, with no overshoot: its peak after the hand-over is
-0.03 to 0.08 dB above its final value, the ripple, in every part of the
-settle bench.
+0.03 to 0.11 dB above its final value, ripple included, in every part of the
+settle and wake benches.
 
 Every node of the op-amp is held at a rail in power-down, so a wake after a
 short sleep is the same as one after a long power-down. The table below gives
-the 40 mV-peak wake of the nominal part, of the same part after a sleep of
-only 150 ns, and of a part whose hold timer is 3 sigma short (settle bench,
-same CI run).
+the wake of the nominal part, of the same part after a sleep of only 150 ns,
+and of a part whose hold timer is 3 sigma short, at 100 mV peak at each
+corner's temperature (settle bench) and at 40 mV peak at the ends of the
+temperature range (wake bench), from the same CI run.
 
-=================  ===========  ===========  ===========
-Corner, temp       Nominal      150 ns sleep Timer short
-=================  ===========  ===========  ===========
-tt, -40 C          2.16 us      2.16 us      2.12 us
-tt, 27 C           2.32 us      2.32 us      2.32 us
-tt, 85 C           2.54 us      2.54 us      2.53 us
-slow, -40 C        2.47 us      2.47 us      2.47 us
-slow, 85 C         2.83 us      2.83 us      2.78 us
-fast, -40 C        1.82 us      1.82 us      1.82 us
-fast, 85 C         2.38 us      2.38 us      2.33 us
-=================  ===========  ===========  ===========
+====================  ===========  ============  ===========
+Corner, temp, peak    Nominal      150 ns sleep  Timer short
+====================  ===========  ============  ===========
+tt, 27 C, 100 mV      2.33 us      2.33 us       2.32 us
+slow, -40 C, 100 mV   2.47 us      2.47 us       2.42 us
+fast, 85 C, 100 mV    2.39 us      2.39 us       2.34 us
+tt, -40 C, 40 mV      2.12 us      2.12 us       2.12 us
+tt, 85 C, 40 mV       2.54 us      2.54 us       2.53 us
+slow, -40 C, 40 mV    2.47 us      2.47 us       2.42 us
+slow, 85 C, 40 mV     2.83 us      2.83 us       2.79 us
+fast, -40 C, 40 mV    1.82 us      1.82 us       1.77 us
+fast, 85 C, 40 mV     2.38 us      2.38 us       2.34 us
+====================  ===========  ============  ===========
+
+
+The settle times are found on the waveform with its ripple, so a trough of
+the 20 MHz ripple near the band's edge can move a figure by one ripple
+period, 0.05 us, between runs that differ only in their time step.
 
 The op-amp stores no offset or other charge that the reading relies on, so
 the enabled time has no upper limit. The plot shows the nominal part at the
-slow corner, from the same CI run. The spikes before 1 us fall inside the
+slow corner, from the settle and wake benches of the same CI run. The spikes before 1 us fall inside the
 hold, while the follower slews and as its inputs change over.
 
 .. image:: plots/rmsdet_wake_slow.png
@@ -339,9 +353,9 @@ hold, while the follower slews and as its inputs change over.
 ====================
 
 The squarer and the averaging network have no pole near the input band, so
-the reading at 100 MHz matches the reading at 10 MHz within 0.006 dB at every
-corner (section 5). Both runs use the same window, which starts after seven
-of the slowest averaging time constants.
+the reading at 100 MHz matches the reading at 10 MHz within 0.007 dB at every
+corner (section 5). Both runs start pre-charged and use the same window, from
+2.2 to 2.7 us, with 40 and 32 points a period.
 
 10 Noise
 ========
@@ -350,7 +364,7 @@ The output noise of vout - vzero from 1 Hz to 10 MHz is 0.701 mV rms at tt,
 0.626 mV at slow and 0.750 mV at fast, against 1 mV, a quarter of the
 20 mV-peak reading. The figure comes from .noise of the whole detector at its
 operating point, with zero input, nominal codes and the rated load (noise
-bench, CI run of commit 5ce0c2e, extracted core and op-amp). The detector is not clocked, so .noise
+bench, CI run of commit e39c68b, extracted core and op-amp). The detector is not clocked, so .noise
 covers it. The rppd resistors make their thermal noise in .noise, which a
 test of one resistor against 4kTR shows.
 
@@ -377,7 +391,7 @@ White, all sources                          522
 ========
 
 The detector draws 0.301 mW at tt from 1.20 V with zero input (CI run of
-commit 5ce0c2e, extracted core and op-amp), of which the op-amp's output stage
+commit e39c68b, extracted core and op-amp), of which the op-amp's output stage
 takes 45 uA and the offset DAC 17.5 uA. In power-down it draws 0.016 uA at tt
 and 0.67 uA at fast, 85 C and 1.32 V.
 
@@ -389,7 +403,7 @@ is drawn from the kit's PCells by layout/rmsdet_core.py. The pair fingers form
 one common-centroid array and the tails with the mirror diode a second, with
 dummies at the array ends and a substrate ring. It covers 1863 um2, has no DRC
 error, and matches its schematic in LVS (`signoff run signoff/rmsdet_core.toml`,
-CI run of commit 5ce0c2e). The project's kit-rule script finds every N+ area
+CI run of commit e39c68b). The project's kit-rule script finds every N+ area
 outside a well within 6.58 um of a substrate tie (LU.b allows 20 um), and no
 wide-line spacing error.
 
@@ -403,7 +417,7 @@ form matched rows with dummies, and the two Miller capacitors and the hold
 capacitor are stacked over the rows. Every port and the internal nets that
 the benches probe carry a label. The op-amp covers 16,660 um2, has no DRC
 error, and matches its schematic in LVS (`signoff run
-signoff/rmsdet_opamp.toml`, CI run of commit 5ce0c2e). The kit-rule script
+signoff/rmsdet_opamp.toml`, CI run of commit e39c68b). The kit-rule script
 finds every N+ area outside a well within 9.80 um of a substrate tie, and no
 wide-line spacing error. The detector's rows simulate both drawn blocks from
 their capacitance extraction.
@@ -429,7 +443,7 @@ the 27 C trim, and compares the two on a 100 mV-peak tone at 10 MHz. The
 model has no temperature or supply dependence of its own and does not model
 the wake from power-down.
 
-The parameters fitted at each corner in the CI run of commit 5ce0c2e are
+The parameters fitted at each corner in the CI run of commit e39c68b are
 listed below. The slow corner is fitted at -40 C and fast at 85 C.
 
 ==============================  ========  ========  ========
@@ -441,12 +455,12 @@ K at the trimmed code (V/V^2)   20.00     21.53     17.28
 gain_ratio                      1.0304    1.0305    1.0303
 zero (mV)                       -0.64     -0.20     -0.98
 offset_step (mV a code)         2.076     2.322     1.782
-compression (1/V^2)             0.86      4.76      0.49
+compression (1/V^2)             0.86      4.76      0.48
 pair_offset (mV)                0.00      0.00      0.00
 tau (us)                        0.690     0.730     0.682
 tau2 (us)                       0.027     0.026     0.034
 vzero_ratio                     0.2489    0.2487    0.2491
-Model against transistors (dB)  -0.009    -0.041    -0.011
+Model against transistors (dB)  +0.008    -0.024    +0.007
 ==============================  ========  ========  ========
 
 A planted circuit fault with both R2 resistors drawn twice as wide moves k
@@ -461,7 +475,7 @@ bcs passives, 1.08 V, 85 C, vcm 0.75 V), ss_bcs (ss, bcs passives, 1.08 V,
 -40 C, vcm 0.65 V) and ff_wcs (ff, wcs passives, 1.32 V, -40 C, vcm 0.75 V).
 The overdrive, steering, trim range and correction drift are read at -40 and
 85 C, each at its corner's process, passives and supply. The table below
-gives the CI run of commit 5ce0c2e, with the drawn core and op-amp extracted. A value
+gives the CI run of commit e39c68b, with the drawn core and op-amp extracted. A value
 marked (x) misses its limit and
 stands in signoff/pending.
 

@@ -349,7 +349,7 @@ the built design name their run.
      - Fixed. The sink stays on in both modes. The reading now starts within
        4 mV of zero and rises to its final value at tt, slow and fast (settle
        bench's nominal 40 mV deck). This costs 25 uA, and active power at tt
-       is 0.301 mW, above the 0.275 mW that the op-amp's issue allowed.
+       is 0.301 mW, above the 0.275 mW that the op-amp's wake change was allowed.
      - settle bench, which prints the peak of each wake's reading over its
        final value; active_power_budget in signoff/pending.
    * - J2
@@ -381,3 +381,75 @@ the built design name their run.
      - Fixed in the netlists, doc/failures/wake-hand-over.md and
        signoff/pending.
      - none.
+
+5 Review of the plan's next steps
+=================================
+
+A reviewer given the specification, the plan's sections 10 to 12 and the
+landed detector of commit 163e525 worked cases through them in scratch
+simulations of the whole detector. Its findings K1 to K5 fall on the sign-off
+budget, the gear-shift wake, the drawn DAC and the DAC's headroom at 1.08 V.
+The table below gives each with what became of it. K2 and K3 are answered by
+the cheaper benches, whose costs are in the sign-off budget record
+(doc/records/bench_cost.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - Fast, codes 8 and 256, a real power-down with the tone applied and C2
+       at a quarter of its value from en on: hold falls 0.90 us after en,
+       and the reading enters the 0.5 dB band only at 1.69 us (40 mV peak)
+       and 1.74 us (100 mV peak).
+     - serious
+     - Not built yet. The gear-shift wake is the next mode of the plan's
+       section 12.5, with a target of 2 us and an aim of 1.5 us.
+     - gear_shift_wake in signoff/pending, until the mode's wake rows exist.
+   * - K2
+     - The extraction gives one device a finger. With the DAC's 511 units
+       as separate devices a 1.5 us tone run at tt grew from 16.4 to 36.1 s,
+       and the detector benches, then about 106 of the 116 CPU-minutes
+       budgeted, would have taken about 230.
+     - serious
+     - Fixed for the benches, and the DAC is not drawn yet. The
+       operating points of one temperature share one ngspice process, tone
+       runs are bounded at 2.5 ns and read from 2.2 to 2.7 us, and the wake
+       benches run only the wakes that their rows read. A tone run of the
+       error bench now costs 11.4 s against 45.1 s, and the whole of .ci/run
+       82.3 CPU-minutes against 285 (CI runs of commits e39c68b and
+       163e525). A drawn block's layout key enters the models configurations
+       only with its measured cost per run.
+     - the CPU time that .ci/run prints; make bench-cost; rmsdet_dac in
+       signoff/pending.
+   * - K3
+     - The budget allotted 116 of 120 CPU-minutes and none to the two modes:
+       about 7 CPU-minutes for the gear-shift wakes and 10 for the long time
+       constant's trim and tones.
+     - moderate
+     - Fixed. The budget of the plan's section 12.1 keeps a line of 10
+       CPU-minutes for the modes. The benches now take 83.5 of the 100
+       CPU-minutes of their own lines, and the whole of .ci/run 82.3 of 120,
+       which leaves the modes' line and the drawn blocks' 5 free.
+     - the CPU time that .ci/run prints.
+   * - K4
+     - ss devices, bcs passives, 1.08 V, -40 C, vcm 0.65 V, 200 mV peak,
+       trimmed at 27 C: a part with +3.1 mV at the squarer trims to code 210
+       and reads +1.42 dB, with 88 mV of headroom left to its bit sources.
+     - moderate
+     - Not built yet. The DAC's common half is to be cancelled in each leg,
+       with a crossings row for parts 3 sigma either side at 200 mV
+       (doc/failures/dac-leg-compliance.md).
+     - dac_leg_headroom in signoff/pending, until the crossings row exists.
+   * - K5
+     - Slow, 100 mV peak, codes 8 and 256, C2 at four times its value: hold
+       falls at 0.83 us and the reading is within 0.5 dB 6.16 us after en.
+     - minor
+     - Not built yet. The long time constant is to wake through the gear
+       shift too, so that both modes meet the 5 us wake row.
+     - selectable_averaging in signoff/pending, until the mode's rows exist.

@@ -62,10 +62,9 @@ The top cell has the following ports; digital inputs are static CMOS levels.
 
 The figures below come from `signoff run` on signoff/rmsdet.toml,
 signoff/rmsdet_core.toml, signoff/rmsdet_opamp.toml and
-signoff/rmsdet_crossings.toml in the CI run of commit 5ce0c2e on a clean clone
-with an empty environment (`bash .ci/run`, 61.1 minutes on 8 cores, while
-a record of 30 mismatch samples ran beside it on four more processes, so the
-time is longer than CI alone takes). The detector rows simulate the drawn core
+signoff/rmsdet_crossings.toml in the CI run of commit e39c68b on a clean clone
+with an empty HOME (`bash .ci/run`, 12.1 minutes on 8 cores with nothing
+else running, 82.3 CPU-minutes). The detector rows simulate the drawn core
 and the drawn op-amp from their layouts with capacitance extracted, and every
 other block from its schematic with estimated wire loads (signoff labels such
 a row "schematic", because not every block is drawn). The Source column says
@@ -81,15 +80,15 @@ passives, 1.08 V, -40 C, vcm 0.65 V) and fast (ff, bcs passives, 1.32 V,
 |---|---|---|---|---|---|
 | function_tt: 100 mV peak, 10 MHz, trimmed (dB) | extracted core and op-amp | -1 to 1 | -0.01 | | |
 | function (dB) | extracted core and op-amp | -2 to 2 | -0.01 | +0.49 | -0.68 |
-| error_40mv, -40 / 85 C (dB) | extracted core and op-amp | -2 to 2 | +0.45 / -0.84 | +0.41 / -0.84 | +0.40 / -0.96 |
+| error_40mv, -40 / 85 C (dB) | extracted core and op-amp | -2 to 2 | +0.45 / -0.84 | +0.42 / -0.84 | +0.40 / -0.96 |
 | error_89mv, -40 / 85 C (dB) | extracted core and op-amp | -2 to 2 | +0.54 / -0.60 | +0.48 / -0.62 | +0.50 / -0.69 |
-| error_200mv, -40 / 85 C (dB) | extracted core and op-amp | -2 to 2 | +0.65 / -0.53 | +0.71 / -0.54 | +0.61 / -0.62 |
-| two_tone (dB) | extracted core and op-amp | -0.5 to 0.5 | +0.009 | +0.019 | +0.004 |
-| frequency_response, 100 against 10 MHz (dB) | extracted core and op-amp | -1 to 1 | -0.005 | -0.005 | -0.004 |
-| ripple, stretch (dB) | extracted core and op-amp | 0.3 | 0.067 | 0.083 | 0.039 |
-| wake_settling, worst of five parts (us) | extracted core and op-amp | 5 | 2.37 | 2.52 | 2.48 |
-| wake_40mv, project row, -40 / 85 C (us) | extracted core and op-amp | 5 | 2.41 / 2.83 | 2.72 / 3.13 | 2.02 / 2.73 |
-| wake_200mv, project row, -40 / 85 C (us) | extracted core and op-amp | 5 | 2.17 / 2.63 | 2.97 / 2.93 | 1.87 / 2.43 |
+| error_200mv, -40 / 85 C (dB) | extracted core and op-amp | -2 to 2 | +0.65 / -0.53 | +0.72 / -0.54 | +0.61 / -0.62 |
+| two_tone (dB) | extracted core and op-amp | -0.5 to 0.5 | +0.008 | +0.018 | +0.003 |
+| frequency_response, 100 against 10 MHz (dB) | extracted core and op-amp | -1 to 1 | -0.006 | -0.007 | -0.005 |
+| ripple, stretch (dB) | extracted core and op-amp | 0.3 | 0.064 | 0.080 | 0.036 |
+| wake_settling, worst of five parts at 100 mV (us) | extracted core and op-amp | 5 | 2.33 | 2.52 | 2.49 |
+| wake_40mv, project row, -40 / 85 C (us) | extracted core and op-amp | 5 | 2.38 / 2.84 | 2.72 / 3.14 | 2.02 / 2.73 |
+| wake_200mv, project row, -40 / 85 C (us) | extracted core and op-amp | 5 | 2.18 / 2.63 | 2.92 / 2.93 | 1.87 / 2.44 |
 | power_down_current (uA) | extracted core and op-amp | 1 | 0.016 | 0.0007 | 0.67 |
 | active_power (mW) | extracted core and op-amp | 0.6 | 0.301 | | |
 | amplifier_stability, phase margin (deg) | extracted core and op-amp | 60 | 108 | 98 | 136 |
@@ -98,13 +97,13 @@ passives, 1.08 V, -40 C, vcm 0.65 V) and fast (ff, bcs passives, 1.32 V,
 | dac_bit_before_hold, project row, hold fall less DAC MSB settling (us) | extracted core and op-amp | 0 or more | 0.59 | 0.53 | 0.69 |
 | trimmed_offset, worst of 30 samples | extracted core and op-amp | 0.5 | 0.25 | | |
 | untrimmed_offset, 3 sigma of 30 samples, stretch (mV) | extracted core and op-amp | none | -2.42 / +2.69 | | |
-| error_40mv_vcm, project row, worst read at vcm 0.65 and 0.75 V (dB) | extracted core and op-amp | -2 to 2 | -0.19 | +0.41 | -0.96 |
-| mismatch_temp_error, project row, 8 samples at -40 and 85 C (dB) | extracted core and op-amp | -2 to 2 | -1.10 to +0.68 | | |
+| error_40mv_vcm, project row, worst read at vcm 0.65 and 0.75 V (dB) | extracted core and op-amp | -2 to 2 | -0.19 | +0.42 | -0.96 |
+| mismatch_temp_error, project row, 8 samples at -40 and 85 C (dB) | extracted core and op-amp | -2 to 2 | -1.14 to +0.69 | | |
 | mismatch_temp_offset, project row, 8 samples at -40 and 85 C | extracted core and op-amp | 0.5 | 0.494 | | |
 | core_squarer, vs_sig - vs_rep at 100 mV DC (mV) | extracted core | 5 to 11 | 7.62 | 9.48 | 6.40 |
 | opamp_gain, open-loop gain in the difference network (dB) | extracted op-amp | 60 or more | 80.9 | 83.1 | 77.7 |
 | output_noise, project row, 1 Hz to 10 MHz (mV rms) | extracted core and op-amp | 1 | 0.701 | 0.626 | 0.750 |
-| model_agreement, 100 mV peak, 10 MHz (dB) | model against extracted core and op-amp | -0.5 to 0.5 | -0.009 | -0.041 | -0.011 |
+| model_agreement, 100 mV peak, 10 MHz (dB) | model against extracted core and op-amp | -0.5 to 0.5 | +0.008 | -0.024 | +0.007 |
 | model_k, project row, K at gain code 8 (V/V^2) | extracted core and op-amp | 16 to 25 | 19.58 | 19.95 | 19.35 |
 | logic_bench, failures | RTL and netlist | 0 | 0 | | |
 | logic_reset, unknown outputs | RTL and netlist | 0 | 0 | | |
@@ -141,9 +140,11 @@ op-amp extracted and the other blocks from their schematics.
 | dac_bit_before_hold (us) | 0 or more | 0.34 | 0.22 | 0.42 |
 
 The rows still open, the crossing rows vov and correction_drift, stand in
-signoff/pending with their reasons and attempts, as do the CI time, the
-active power above the budget of the op-amp's issue, and a 30-sample record
-of the op-amp as built.
+signoff/pending with their reasons and attempts, as do the active power above
+the budget of the op-amp's wake change, a 30-sample record of the op-amp as
+built, the blocks not yet drawn (the offset DAC and the common-mode sense,
+whose locked corners are copied), the two modes and the DAC's headroom at
+1.08 V.
 
 Two records outside CI are in doc/records. The mismatch-over-temperature
 record (30 samples at each corner, commit 9d46d37) simulates the drawn core
@@ -188,7 +189,17 @@ matplotlib, which it installs into its own venv.
 
 `bash .ci/run` builds everything from source, runs the tests and the kit-rule
 script, runs `signoff run` on each configuration in signoff/ and prints
-signoff/pending.
+signoff/pending. It ends by printing its own CPU time and that of every
+process it waited for, even when a step fails. CI is budgeted at 120
+CPU-minutes, so that a machine with 2 cores finishes it within about an hour.
+The CI run of commit e39c68b took 12.1 minutes on 8 cores with nothing else
+running and 82.3 CPU-minutes.
+
+`make bench-cost` signs every configuration off with tools/cpu/ngspice first
+on PATH, which logs the CPU time of each ngspice run, and tools/bench_cost.py
+sums them by bench. The sign-off budget record (doc/records/bench_cost.rst)
+gives each bench's cost against its budget line, and tools/compare_values.py
+compares the row values of two runs against a tenth of each row's margin.
 
 Three records are too long for CI and are made by make targets, which write
 their results into doc/records/ whether the limits are met or not:

@@ -40,3 +40,6 @@ the same step. The records of commit 163e525 and before ran the model at 1 ns,
 so their model readings are about 0.4 % low at 100 mV peak.
 
 The cause inside the model stays open.
+
+With the fix, model_agreement reads +0.008, -0.024 and +0.007 dB at tt, slow
+and fast (CI run of commit e39c68b).

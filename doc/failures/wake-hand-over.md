@@ -57,7 +57,7 @@ The op-amp's bias input was halved to 4.7 uA with XMPB. With the output
 stage at 45 uA, active power at tt is 0.301 mW, against 0.287 mW before and
 0.272 mW with the output sink switched (`signoff sim signoff/rmsdet.toml power
 --corner tt`, extracted core and op-amp). That is above the 0.275 mW that the
-op-amp's issue allowed, and is listed in signoff/pending.
+op-amp's wake change was allowed, and is listed in signoff/pending.
 
 ## Runs
 
