@@ -13,7 +13,7 @@ import math
 from benches import measure
 from benches.common import NOMINAL_GAIN, NOMINAL_OFFSET, TRIM_TEMP, figure, main, row_temp
 from benches.measure import MeasureError
-from benches.spice import SKIP_PLAIN_NEWTON, SimulationError
+from benches.spice import SKIP_PLAIN_NEWTON, SimulationError, op_commands
 
 LEVEL = 0.1                                      # V, DC differential of the gain and overdrive points
 CODES = {"low": 0, "below": 224, "middle": NOMINAL_OFFSET, "above": 288, "high": 511}
@@ -130,10 +130,7 @@ def control(detector):
     """Each point alters the input and code sources and runs op on the loaded circuit."""
     lines = []
     for name, (code, volts) in POINTS.items():
-        sources = detector.sources(volts, NOMINAL_GAIN, code)
-        lines += ["destroy all"] + [f"alter {source} dc={value:.9g}" for source, value in sources.items()] + ["op"]
-        for probe, expression in PROBES.items():
-            lines += [f"let {probe}_{name} = {expression}", f'echo "RESULT {probe}_{name} = $&{probe}_{name}"']
+        lines += op_commands(detector.sources(volts, NOMINAL_GAIN, code), PROBES, f"_{name}")
     return "\n".join(lines)
 
 

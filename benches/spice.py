@@ -312,10 +312,7 @@ class Session:
         for the probes to read. ngspice answers a failed op with a transient
         one, which counts as failed too.
         """
-        commands = ["destroy all"] + [f"alter {name} dc={value:.9g}" for name, value in sources.items()] + ["op"]
-        for name, expression in probes.items():
-            commands += [f"let {name} = {expression}", f'echo "RESULT {name} = $&{name}"']
-        answer = self.exchange(commands)
+        answer = self.exchange(op_commands(sources, probes))
         values = {match.group(1): float(match.group(2))
                   for match in re.finditer(r"^RESULT (\S+) = (\S+)", answer, re.M)}
         failed = OPERATING_POINT_FAILED.search(answer) or RUN_FAILED.search(answer)
@@ -339,6 +336,14 @@ class Session:
 
 
 _SESSION = None
+
+
+def op_commands(sources, probes, suffix=""):
+    """Commands that alter the sources, run op and print each probe as RESULT name+suffix."""
+    commands = ["destroy all"] + [f"alter {name} dc={value:.9g}" for name, value in sources.items()] + ["op"]
+    for name, expression in probes.items():
+        commands += [f"let {name}{suffix} = {expression}", f'echo "RESULT {name}{suffix} = $&{name}{suffix}"']
+    return commands
 
 
 def close_session():
