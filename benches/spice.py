@@ -121,8 +121,7 @@ class Detector:
 
     def fixture(self, gain, offset, source_p, source_n, enable="DC {vdd}"):
         """Code bits, input and enable sources, and the shared bench fixture."""
-        if not 0 <= gain < 2 ** GAIN_BITS or not 0 <= offset < 2 ** OFFSET_BITS:
-            raise ValueError(f"code out of range: gain {gain}, offset {offset}")
+        check_codes(gain, offset)
         bits = [f"gain{bit}={gain >> bit & 1}" for bit in range(GAIN_BITS)]
         bits += [f"ofs{bit}={offset >> bit & 1}" for bit in range(OFFSET_BITS)]
         return "\n".join([
@@ -191,9 +190,7 @@ class Detector:
         body = self.fixture(gain, offset, f"DC {self.vcm + volts / 2:.6g}", f"DC {self.vcm - volts / 2:.6g}")
         values = self._session(temp).op(self.sources(volts, gain, offset), probes)
         if values is None:
-            control = ["op"]
-            for name, expression in probes.items():
-                control += [f"let {name} = {expression}", f'echo "RESULT {name} = $&{name}"']
+            control = ["op"] + probe_commands(probes)
             _, values = self.run("dc", self.deck(temp, body, "\n".join(control)))
         missing = set(probes) - set(values)
         if missing:
@@ -202,7 +199,7 @@ class Detector:
 
     def sources(self, volts, gain, offset):
         """Values of the fixture's input and code sources, by source name."""
-        self.fixture(gain, offset, "DC 0", "DC 0")       # range check of the codes
+        check_codes(gain, offset)
         values = {"vsp": self.vcm + volts / 2, "vsn": self.vcm - volts / 2}
         values |= {f"vgain{bit}": self.vdd * (gain >> bit & 1) for bit in range(GAIN_BITS)}
         values |= {f"vofs{bit}": self.vdd * (offset >> bit & 1) for bit in range(OFFSET_BITS)}
@@ -338,12 +335,24 @@ class Session:
 _SESSION = None
 
 
-def op_commands(sources, probes, suffix=""):
-    """Commands that alter the sources, run op and print each probe as RESULT name+suffix."""
-    commands = ["destroy all"] + [f"alter {name} dc={value:.9g}" for name, value in sources.items()] + ["op"]
+def check_codes(gain, offset):
+    """Refuse a gain or offset code outside its bits."""
+    if not 0 <= gain < 2 ** GAIN_BITS or not 0 <= offset < 2 ** OFFSET_BITS:
+        raise ValueError(f"code out of range: gain {gain}, offset {offset}")
+
+
+def probe_commands(probes, suffix=""):
+    """Commands that print each probe expression as RESULT name+suffix."""
+    commands = []
     for name, expression in probes.items():
         commands += [f"let {name}{suffix} = {expression}", f'echo "RESULT {name}{suffix} = $&{name}{suffix}"']
     return commands
+
+
+def op_commands(sources, probes, suffix=""):
+    """Commands that alter the sources, run op and print each probe as RESULT name+suffix."""
+    alters = [f"alter {name} dc={value:.9g}" for name, value in sources.items()]
+    return ["destroy all"] + alters + ["op"] + probe_commands(probes, suffix)
 
 
 def close_session():

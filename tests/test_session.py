@@ -62,39 +62,39 @@ def test_sources_refuse_codes_out_of_range(detector, gain, offset):
 # Session
 # ------------------------------------------------------------------------------
 
-def test_session_answers_each_altered_point(tmp_path):
-    session = Session(tmp_path, DIVIDER)
-    try:
-        assert session.op({"v1": 1.0}, {"mid": "v(b)"})["mid"] == pytest.approx(0.75)
-        assert session.op({"v1": 2.0}, {"mid": "v(b)", "top": "v(a)"}) == pytest.approx({"mid": 1.5, "top": 2.0})
-    finally:
-        session.close()
-    assert session.process.returncode == 0
+@pytest.fixture
+def session(tmp_path):
+    """Opens sessions on decks and closes every one after the test."""
+    opened = []
+
+    def open_session(deck):
+        opened.append(Session(tmp_path, deck))
+        return opened[-1]
+
+    yield open_session
+    for each in opened:
+        each.close()
+
+
+def test_session_answers_each_altered_point(tmp_path, session):
+    divider = session(DIVIDER)
+    assert divider.op({"v1": 1.0}, {"mid": "v(b)"})["mid"] == pytest.approx(0.75)
+    assert divider.op({"v1": 2.0}, {"mid": "v(b)", "top": "v(a)"}) == pytest.approx({"mid": 1.5, "top": 2.0})
+    divider.close()
+    assert divider.process.returncode == 0
     assert "alter v1 dc=2" in (tmp_path / "session.log").read_text()
 
 
-def test_session_gives_none_for_a_missing_probe(tmp_path):
-    session = Session(tmp_path, DIVIDER)
-    try:
-        assert session.op({"v1": 1.0}, {"mid": "v(nowhere)"}) is None
-    finally:
-        session.close()
+def test_session_gives_none_for_a_missing_probe(session):
+    assert session(DIVIDER).op({"v1": 1.0}, {"mid": "v(nowhere)"}) is None
 
 
-def test_session_gives_none_where_the_operating_point_fails(tmp_path):
-    session = Session(tmp_path, NO_OPERATING_POINT)
-    try:
-        assert session.op({"v1": 1.0}, {"node": "v(a)"}) is None
-    finally:
-        session.close()
+def test_session_gives_none_where_the_operating_point_fails(session):
+    assert session(NO_OPERATING_POINT).op({"v1": 1.0}, {"node": "v(a)"}) is None
 
 
-def test_session_refuses_an_unknown_source(tmp_path):
-    session = Session(tmp_path, DIVIDER)
-    try:
-        assert session.op({"vnone": 1.0}, {"mid": "v(b)"}) is None
-    finally:
-        session.close()
+def test_session_refuses_an_unknown_source(session):
+    assert session(DIVIDER).op({"vnone": 1.0}, {"mid": "v(b)"}) is None
 
 
 def test_close_session_without_one_is_harmless():
