@@ -26,8 +26,12 @@ running) took 12.1 minutes on 8 cores and printed 82.3 CPU-minutes, which
 includes the build, the tests, the kit-rule script, the logic flow and
 signoff's own extraction and LVS. That is less than the ngspice runs of the
 after run alone, 83.5 CPU-minutes, because the CPU time of the same runs
-varies by a few percent from one run to the next. The CI run of commit
-163e525 took 40.6 minutes on 8 cores and about 285 CPU-minutes.
+varies from one run to the next. Two later CI runs on clean clones, of
+commits e8e15de and 1f547b9, whose benches run the same simulations and gave
+identical row values, took 12.6 and 16.0 minutes and 84.2 and 89.9
+CPU-minutes, so the machine's speed alone moves the total by about 10 %. The
+CI run of commit 163e525 took 40.6 minutes on 8 cores and about 285
+CPU-minutes.
 
 2 Cost of each bench
 ====================

@@ -193,7 +193,8 @@ signoff/pending. It ends by printing its own CPU time and that of every
 process it waited for, even when a step fails. CI is budgeted at 120
 CPU-minutes, so that a machine with 2 cores finishes it within about an hour.
 The CI run of commit e39c68b took 12.1 minutes on 8 cores with nothing else
-running and 82.3 CPU-minutes.
+running and 82.3 CPU-minutes. Later runs of the same simulations took up to
+16.0 minutes and 89.9 CPU-minutes, as the machine's speed varies.
 
 `make bench-cost` signs every configuration off with tools/cpu/ngspice first
 on PATH, which logs the CPU time of each ngspice run, and tools/bench_cost.py
