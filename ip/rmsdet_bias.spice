@@ -85,30 +85,56 @@ xmc6  amp_bias    enb         vss         vss         sg13_lv_nmos w=1u    l=0.1
 xmc7  ov_replica  en          vdd         vdd         sg13_lv_pmos w=1u    l=0.13u
 xmc8  ov_gate     enb         vss         vss         sg13_lv_nmos w=1u    l=0.13u
 xmc9  ov_dac      enb         vss         vss         sg13_lv_nmos w=1u    l=0.13u
+xmc10 ctat_gate   en          vdd         vdd         sg13_lv_pmos w=1u    l=0.13u
+xmc11 ctat_r      en          vdd         vdd         sg13_lv_pmos w=1u    l=0.13u
 
 * ------------------------------------------------------------------------------
 * Core output, overdrive generator
 * ------------------------------------------------------------------------------
-* The tails are set by overdrive, not by a copy of the reference. xmr, one
-* finger of a pair device, has its gate held one shift above the Vgs of the wide
-* diode xmw, which runs in weak inversion, so it runs at an overdrive set by the
+* The tails are set by overdrive, not by a copy of the reference. xmr, half a
+* pair finger, has its gate held one shift above the Vgs of the wide diode
+* xmw, which runs in weak inversion, so it runs at an overdrive set by the
 * shift whatever its threshold and mobility, and the tails copy its current.
-* The shift is a reference and PTAT mix times xrx, a ratio of rppd values. The
-* reference share brings the threshold's fall with temperature and the PTAT
-* share dilutes its process spread, so K at -40 and 85 C stays within about
-* 0.5 dB of 27 C at every process, where a plain copy of the reference gave
-* +0.8 and -0.6 dB.
+* The shift is the sum of three shares times xrx, all over rppd: Veb of xq1
+* falls with temperature and has almost no process spread, the PTAT share
+* cancels the rest of its slope, and a small reference share adds back as
+* much of the threshold's process spread as the diode and the pair's body
+* effect take away. The pair's overdrive then holds within 3 % of its 27 C
+* value from -40 to 85 C at every process, passives and supply.
 
-xov1  ov_gate     pbias       vdd         vdd         sg13_lv_pmos w=4u    l=2u     ng=1    $ 1.23 uA, reference share
-xov2  ov_gate     ptat_pbias  vdd         vdd         sg13_lv_pmos w=6u    l=2u     ng=3    $ 1.62 uA, PTAT share
-xrx   ov_gate     ov_diode    vss                     rppd         w=0.5u  l=23u    b=5     $ 72 kOhm, 205 mV of shift at tt, steering at 200 mV with ff and -40 C
-xmw   ov_diode    ov_diode    vss         vss         sg13_lv_nmos w=100u  l=2u     ng=20   $ W/L 50 at 2.85 uA, weak inversion
-xmr   ov_replica  ov_gate     ov_source   vss         sg13_lv_nmos w=5u    l=2u              $ one 5u finger of a pair device, 10.4 uA at tt
+xov1  ov_gate     pbias       vdd         vdd         sg13_lv_pmos w=1.36u l=2u              $ 0.46 uA, reference share
+xov2  ov_gate     ptat_pbias  vdd         vdd         sg13_lv_pmos w=3.85u l=2u              $ 0.98 uA, PTAT share
+xbc2  ov_gate     ctat_gate   vdd         vdd         sg13_lv_pmos w=4u    l=1u              $ 0.89 uA, copy of xbc1, Veb share
+xrx   ov_gate     ov_diode    vss                     rppd         w=0.5u  l=31u    b=5     $ 96 kOhm, 225 mV of shift at tt
+xmw   ov_diode    ov_diode    vss         vss         sg13_lv_nmos w=100u  l=2u     ng=20   $ W/L 50 at 2.3 uA, weak inversion
+xmr   ov_replica  ov_gate     ov_source   vss         sg13_lv_nmos w=2.5u  l=2u              $ half a 5u pair finger, 5.4 uA at tt
 xms7  ov_source   en          vss         vss         sg13_lv_nmos w=2u    l=0.13u          $ blocks xmr leakage in power-down
-xmp7  ov_replica  ov_replica  vdd         vdd         sg13_lv_pmos w=16u   l=2u     ng=4
-xmo1  icore       ov_replica  vdd         vdd         sg13_lv_pmos w=16u   l=2u     ng=4    $ 1:1, 10.4 uA into the tail diode
-xoc   ov_dac      ov_replica  vdd         vdd         sg13_lv_pmos w=4u    l=2u              $ one xmp7 finger, 2.5 uA
+xmp7  ov_replica  ov_replica  vdd         vdd         sg13_lv_pmos w=8u    l=2u     ng=2
+xmo1  icore       ov_replica  vdd         vdd         sg13_lv_pmos w=16u   l=2u     ng=4    $ 1:2, 10.7 uA into the tail diode
+xoc   ov_dac      ov_replica  vdd         vdd         sg13_lv_pmos w=4u    l=2u              $ one xmp7 finger, 2.7 uA
 xnc   ov_dac      ov_dac      vss         vss         sg13_lv_nmos w=18u   l=2u     ng=18   $ weak inversion, as xmn3
+
+* ------------------------------------------------------------------------------
+* Veb share
+* ------------------------------------------------------------------------------
+* xbc1 holds Veb of xq1 across xrc through a Miller-compensated loop. The
+* amplifier's output can fall no lower than its tail node, so xq1 is large for
+* a low Veb and xbc1 wide for a low Vsg, which keeps the loop in control at
+* 1.08 V and -40 C. In power-down xrc is cut and ctat_r is held at vdd with
+* ctat_gate, so that xcm starts near its running charge and the loop settles
+* without slewing it.
+
+xpe   ctat_e      ptat_pbias  vdd         vdd         sg13_lv_pmos w=1u    l=2u             $ 0.28 uA PTAT into xq1
+xq1   vss         vss         ctat_e      pnpMPA       a=16p   p=16u                         $ 4u x 4u emitter, Veb 0.65 V at tt
+xba1  ota_d       ctat_r      ota_tail    vss         sg13_lv_nmos w=2u    l=4u             $ long, so the tail node sits low
+xba2  ctat_gate   ctat_e      ota_tail    vss         sg13_lv_nmos w=2u    l=4u
+xba3  ota_d       ota_d       vdd         vdd         sg13_lv_pmos w=2u    l=2u
+xba4  ctat_gate   ota_d       vdd         vdd         sg13_lv_pmos w=2u    l=2u
+xbat  ota_tail    nbias       vss         vss         sg13_lv_nmos w=0.5u  l=2u             $ one xmn1 finger, 0.24 uA
+xbc1  ctat_r      ctat_gate   vdd         vdd         sg13_lv_pmos w=4u    l=1u             $ 0.87 uA at tt
+xrc   ctat_r      ctat_rs     vss                     rppd         w=0.5u  l=72.5u  b=19    $ 750 kOhm
+xms8  ctat_rs     en          vss         vss         sg13_lv_nmos w=1u    l=0.13u          $ cuts xrc in power-down
+xcm   ctat_gate   ctat_r                              cap_cmim     w=12u   l=12u            $ 0.22 pF, 4 % undershoot at worst
 
 * ------------------------------------------------------------------------------
 * Op-amp output, sinking
