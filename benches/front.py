@@ -168,12 +168,14 @@ def bench(detector):
     temp = row_temp()
     vov, gain, reach = figures(points(detector, temp, "row"))
     if abs(temp - TRIM_TEMP) < 0.01:
-        reference = reach
+        vov_27, reference = vov, reach
     else:
-        _, _, reference = figures(points(detector, TRIM_TEMP, "trim"))
+        vov_27, _, reference = figures(points(detector, TRIM_TEMP, "trim"))
 
     figure("vov_mv", vov * 1e3)
     figure("steer_mv", math.sqrt(2) * vov * 1e3)
+    figure("vov_27c_mv", vov_27 * 1e3)
+    figure("vov_drift_pct", 100 * (vov / vov_27 - 1))
     figure("squarer_gain", gain)
     figure("range_up_mv", reach["up"] * 1e3)
     figure("range_down_mv", reach["down"] * 1e3)

@@ -7,23 +7,16 @@
 * ------------------------------------------------------------------------------
 * DAC current mix
 * ------------------------------------------------------------------------------
-* idac sums three shares: the reference (0.5u/2u fingers against xmn1), the
-* PTAT loop (1u/2u fingers against xmn3) and the overdrive generator (1u/2u
-* fingers against xnc, fed by one finger of xmp7). The correction that idac
-* makes at the squarer is idac times R1 + 1/(2 gm). The overdrive share falls
-* with temperature as the pair's gm does at every process, and the PTAT share
-* and the reference share, whose slope moves with the threshold, hold the rest
-* of the product level. The ratios are the best of a search over the
-* crossings, 2.5 % at worst against the 2 % budget. No mix of the reference
-* and PTAT shares alone held the product within 4 % at both ends with the
-* overdrive-set tails (doc/failures/dac-correction-drift.md). The level,
-* 17.5 uA at tt, is the least that keeps 16 mV of range at every crossing,
-* because more current lifts the vout-side leg of the network out of the bit
-* sources' compliance at 1.08 V (doc/failures/dac-leg-compliance.md).
+* idac is a mirror of dac_sum, which a Veb share and a PTAT share feed and a
+* copy of the replica current drains. The correction that idac makes at the
+* squarer is idac times R1 + 1/(2 gm). With the overdrive nearly flat,
+* 1/(2 gm) rises with temperature as the mobility falls, so idac must fall a
+* little faster than 1/rppd, and the replica share bends it the way the
+* mobility does. The shares are summed before one mirror, so that the
+* mirror's own error is common to all of them. The level, 17.5 uA at tt, is
+* the least that keeps 16 mV of range at every crossing.
 
-.param dac_ref_fingers  = 39
-.param dac_ptat_fingers = 41
-.param dac_ov_fingers   = 21
+.param dac_fingers = 54
 
 * ------------------------------------------------------------------------------
 * Reference
@@ -84,7 +77,7 @@ xmc5  ptat_nbias  enb         vss         vss         sg13_lv_nmos w=1u    l=0.1
 xmc6  amp_bias    enb         vss         vss         sg13_lv_nmos w=1u    l=0.13u
 xmc7  ov_replica  en          vdd         vdd         sg13_lv_pmos w=1u    l=0.13u
 xmc8  ov_gate     enb         vss         vss         sg13_lv_nmos w=1u    l=0.13u
-xmc9  ov_dac      enb         vss         vss         sg13_lv_nmos w=1u    l=0.13u
+xmc9  dac_sum     enb         vss         vss         sg13_lv_nmos w=1u    l=0.13u
 xmc10 ctat_gate   en          vdd         vdd         sg13_lv_pmos w=1u    l=0.13u
 xmc11 ctat_r      en          vdd         vdd         sg13_lv_pmos w=1u    l=0.13u
 
@@ -95,24 +88,27 @@ xmc11 ctat_r      en          vdd         vdd         sg13_lv_pmos w=1u    l=0.1
 * pair finger, has its gate held one shift above the Vgs of the wide diode
 * xmw, which runs in weak inversion, so it runs at an overdrive set by the
 * shift whatever its threshold and mobility, and the tails copy its current.
-* The shift is the sum of three shares times xrx, all over rppd: Veb of xq1
-* falls with temperature and has almost no process spread, the PTAT share
-* cancels the rest of its slope, and a small reference share adds back as
-* much of the threshold's process spread as the diode and the pair's body
-* effect take away. The pair's overdrive then holds within 3 % of its 27 C
-* value from -40 to 85 C at every process, passives and supply.
+* The shift is a sum of currents times xrx, all over rppd. Veb of xq1 falls
+* with temperature with almost no process spread, the PTAT share cancels most
+* of its slope, and a small reference share adds back the threshold's spread
+* that the diode and the pair's body effect take away. xnk drains a copy of
+* the replica current, whose fall with the mobility bends the shift against
+* the bow that the pair's law gives the overdrive. The overdrive falls by
+* about 3 % from 27 to 85 C and rises as much at -40 C, which offsets most of
+* the rise of 1/(2 gm) against R1 in the network's gain.
 
-xov1  ov_gate     pbias       vdd         vdd         sg13_lv_pmos w=1.36u l=2u              $ 0.46 uA, reference share
-xov2  ov_gate     ptat_pbias  vdd         vdd         sg13_lv_pmos w=3.85u l=2u              $ 0.98 uA, PTAT share
-xbc2  ov_gate     ctat_gate   vdd         vdd         sg13_lv_pmos w=4u    l=1u              $ 0.89 uA, copy of xbc1, Veb share
-xrx   ov_gate     ov_diode    vss                     rppd         w=0.5u  l=31u    b=5     $ 96 kOhm, 225 mV of shift at tt
-xmw   ov_diode    ov_diode    vss         vss         sg13_lv_nmos w=100u  l=2u     ng=20   $ W/L 50 at 2.3 uA, weak inversion
-xmr   ov_replica  ov_gate     ov_source   vss         sg13_lv_nmos w=2.5u  l=2u              $ half a 5u pair finger, 5.4 uA at tt
+xov1  ov_gate     pbias       vdd         vdd         sg13_lv_pmos w=1.15u l=2u              $ reference share
+xov2  ov_gate     ptat_pbias  vdd         vdd         sg13_lv_pmos w=1.52u l=2u              $ PTAT share
+xbc2  ov_gate     ctat_gate   vdd         vdd         sg13_lv_pmos w=4u    l=1u              $ copy of xbc1, Veb share
+xnk   ov_gate     ov_fb       vss         vss         sg13_lv_nmos w=0.97u l=2u              $ replica share, drained
+xrx   ov_gate     ov_diode    vss                     rppd         w=0.5u  l=40.3u  b=5
+xmw   ov_diode    ov_diode    vss         vss         sg13_lv_nmos w=100u  l=2u     ng=20   $ W/L 50, weak inversion
+xmr   ov_replica  ov_gate     ov_source   vss         sg13_lv_nmos w=2.5u  l=2u              $ half a 5u pair finger
 xms7  ov_source   en          vss         vss         sg13_lv_nmos w=2u    l=0.13u          $ blocks xmr leakage in power-down
 xmp7  ov_replica  ov_replica  vdd         vdd         sg13_lv_pmos w=8u    l=2u     ng=2
-xmo1  icore       ov_replica  vdd         vdd         sg13_lv_pmos w=16u   l=2u     ng=4    $ 1:2, 10.7 uA into the tail diode
-xoc   ov_dac      ov_replica  vdd         vdd         sg13_lv_pmos w=4u    l=2u              $ one xmp7 finger, 2.7 uA
-xnc   ov_dac      ov_dac      vss         vss         sg13_lv_nmos w=18u   l=2u     ng=18   $ weak inversion, as xmn3
+xmo1  icore       ov_replica  vdd         vdd         sg13_lv_pmos w=16u   l=2u     ng=4    $ 1:2 into the tail diode
+xos   ov_fb       ov_replica  vdd         vdd         sg13_lv_pmos w=4u    l=2u              $ one xmp7 finger
+xnf   ov_fb       ov_fb       vss         vss         sg13_lv_nmos w=8u    l=2u     ng=8    $ weak inversion
 
 * ------------------------------------------------------------------------------
 * Veb share
@@ -131,8 +127,8 @@ xba2  ctat_gate   ctat_e      ota_tail    vss         sg13_lv_nmos w=2u    l=4u
 xba3  ota_d       ota_d       vdd         vdd         sg13_lv_pmos w=2u    l=2u
 xba4  ctat_gate   ota_d       vdd         vdd         sg13_lv_pmos w=2u    l=2u
 xbat  ota_tail    nbias       vss         vss         sg13_lv_nmos w=0.5u  l=2u             $ one xmn1 finger, 0.24 uA
-xbc1  ctat_r      ctat_gate   vdd         vdd         sg13_lv_pmos w=4u    l=1u             $ 0.87 uA at tt
-xrc   ctat_r      ctat_rs     vss                     rppd         w=0.5u  l=72.5u  b=19    $ 750 kOhm
+xbc1  ctat_r      ctat_gate   vdd         vdd         sg13_lv_pmos w=4u    l=1u
+xrc   ctat_r      ctat_rs     vss                     rppd         w=0.5u  l=48.2u  b=19
 xms8  ctat_rs     en          vss         vss         sg13_lv_nmos w=1u    l=0.13u          $ cuts xrc in power-down
 xcm   ctat_gate   ctat_r                              cap_cmim     w=12u   l=12u            $ 0.22 pF, 4 % undershoot at worst
 
@@ -151,12 +147,14 @@ xms5  iamp        en          amp_switch  vss         sg13_lv_nmos w=6u    l=0.1
 * DAC output, sinking
 * ------------------------------------------------------------------------------
 * Near weak inversion the kit's devices gain 38 % of current from 0.2 to 0.65 V
-* of Vds at L = 2u, so xmo5 holds the share drains near nbias, close to the Vds
-* of xmn3 and independent of the supply. Its gate is clamped in power-down.
+* of Vds at L = 2u, so xmo5 holds the drain of xmo7 near nbias, close to the
+* Vds of xnd and independent of the supply. Its gate is clamped in power-down.
 
-xmo3  dac_mirror  nbias       vss         vss         sg13_lv_nmos w={0.5u*dac_ref_fingers}   l=2u  ng={dac_ref_fingers}
-xmo4  dac_mirror  ptat_nbias  vss         vss         sg13_lv_nmos w={1u*dac_ptat_fingers}    l=2u  ng={dac_ptat_fingers}
-xmo6  dac_mirror  ov_dac      vss         vss         sg13_lv_nmos w={1u*dac_ov_fingers}      l=2u  ng={dac_ov_fingers}
+xcc   dac_sum     ctat_gate   vdd         vdd         sg13_lv_pmos w=3.6u  l=1u              $ Veb share
+xpc   dac_sum     ptat_pbias  vdd         vdd         sg13_lv_pmos w=0.86u l=2u              $ PTAT share
+xos2  dac_sum     ov_fb       vss         vss         sg13_lv_nmos w=0.5u  l=2u              $ replica share, drained
+xnd   dac_sum     dac_sum     vss         vss         sg13_lv_nmos w=4u    l=2u     ng=4
+xmo7  dac_mirror  dac_sum     vss         vss         sg13_lv_nmos w={1u*dac_fingers} l=2u ng={dac_fingers}
 xmo5  dac_cascode ref_loop    dac_mirror  vss         sg13_lv_nmos w=80u   l=1u     ng=20   $ 5x the density of xmn2, source near nbias
 xms6  idac        en          dac_cascode vss         sg13_lv_nmos w=40u   l=0.13u  ng=8
 

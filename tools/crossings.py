@@ -88,7 +88,32 @@ def reference(crossing):
 
 
 REFERENCES = list(dict.fromkeys(reference(crossing) for crossing in CROSSINGS if reference(crossing) not in CROSSINGS))
-POINTS = CROSSINGS + REFERENCES
+
+# Every set of process, passives and supply also runs the core bench at the
+# temperatures that its crossings leave out, so that the overdrive is judged
+# at -40, 27 and 85 C for each set.
+TEMPERATURES = (-40, 27, 85)
+
+
+def overdrive_set(point):
+    return (point.process, point.passives, point.vdd)
+
+
+def companions():
+    found = []
+    for point in CROSSINGS + REFERENCES:
+        for temp in TEMPERATURES:
+            if any(overdrive_set(other) == overdrive_set(point) and other.temp == temp
+                   for other in CROSSINGS + REFERENCES + found):
+                continue
+            name = f"{point.process}_{point.passives}_{point.vdd:.2f}".replace(".", "v") + f"_{temp:+d}c".replace("-", "m").replace("+", "p")
+            found.append(dataclasses.replace(point, name=name, temp=temp, about="overdrive point"))
+    return found
+
+
+COMPANIONS = companions()
+POINTS = CROSSINGS + REFERENCES + COMPANIONS
+SETS = list(dict.fromkeys(overdrive_set(point) for point in POINTS))
 
 
 # -----------------------------------------------------------------------------
@@ -120,6 +145,7 @@ LIMITS = [
     Limit("core",  "tail_sig_mv",      0,     None, "mV",  "signal source node above the tail's saturation voltage"),
     Limit("core",  "tail_rep_mv",      0,     None, "mV",  "replica source node above the tail's saturation voltage"),
     Limit("core",  "k_drift_db",       -2.0,  2.0,  "dB",  "error rows: K at tap 0 against its 27 C value, codes held"),
+    Limit("core",  "vov_drift_pct",    -4.0,  4.0,  "%",   "the overdrive within 4 % of its 27 C value from -40 to 85 C"),
     Limit("bias",  "startup_en_us",    None,  1.0,  "us",  "reference_startup, from en"),
     Limit("bias",  "startup_ramp_us",  None,  1.0,  "us",  "reference_startup, from the end of a 1 us supply ramp"),
     Limit("bias",  "correction_drift_pct", -2.0, 2.0, "%", "trimmed_offset: DAC current times (R1 + 1/(2 gm)) against its 27 C value (design review R2)"),
@@ -240,12 +266,13 @@ def simulate(run):
 
 def run_all(workers):
     """Core and bias runs first, then the benches that need the core's level."""
-    first = [Run(point, bench) for bench in ("core", "bias") for point in POINTS]
+    first = [Run(point, bench) for bench in ("core", "bias") for point in CROSSINGS + REFERENCES]
+    first += [Run(point, "core") for point in COMPANIONS]
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         runs = {(run.crossing.name, run.bench): run for run in pool.map(simulate, first)}
 
     second = []
-    for point in POINTS:
+    for point in CROSSINGS + REFERENCES:
         core = runs[(point.name, "core")]
         for bench in ("opamp", "dac", "lpf") if point in CROSSINGS else ("lpf",):
             if core.fault:
@@ -279,6 +306,7 @@ def combine(runs):
                 core.fault = f"its 27 C reference failed: {core_27.fault}"
             else:
                 core.values["k_drift_db"] = 10 * math.log10(core.values["k_tap0"] / core_27.values["k_tap0"])
+                core.values["vov_drift_pct"] = 100 * (core.values["vov_mv"] / core_27.values["vov_mv"] - 1)
 
         # DAC correction referred to the squarer: I (R1 + 1/(2 gm)), R1 scaled with rppd
         if not bias.fault:
@@ -311,6 +339,32 @@ def combine(runs):
             else:
                 code = math.log(TARGET_K / core_27.values["k_tap0"]) / math.log(lpf_27.values["tap_ratio"])
                 lpf.values["gain_code"] = round(code)
+
+
+def overdrive_table(runs):
+    """{set: {temp: (vov, drift or None)}} for every set, and the misses as text."""
+    vov_limit = next(limit for limit in LIMITS if limit.figure == "vov_mv")
+    drift_limit = next(limit for limit in LIMITS if limit.figure == "vov_drift_pct")
+    found, misses = {}, []
+    for key in SETS:
+        points = {point.temp: point for point in POINTS if overdrive_set(point) == key}
+        base = runs[(points[27].name, "core")]
+        for temp in TEMPERATURES:
+            run = runs[(points[temp].name, "core")]
+            if run.fault or base.fault:
+                found.setdefault(key, {})[temp] = None
+                misses.append(f"core at {points[temp].name}: no overdrive, "
+                              f"{run.fault or 'its 27 C run failed: ' + base.fault}.")
+                continue
+            vov = run.values["vov_mv"]
+            drift = 100 * (vov / base.values["vov_mv"] - 1)
+            found.setdefault(key, {})[temp] = (vov, drift)
+            if not vov_limit.met(vov):
+                misses.append(f"core at {points[temp].name}: vov_mv is {vov:.4g} mV, limit {vov_limit.text()} mV.")
+            if not drift_limit.met(drift):
+                misses.append(f"core at {points[temp].name}: vov_drift_pct is {drift:+.2f} %, "
+                              f"limit {drift_limit.text()} %.")
+    return found, misses
 
 
 def verdicts(runs):
@@ -378,7 +432,9 @@ def record(runs, found, command, stamp, started, finished, workers):
         "",
         "The following table lists the points. The 27 C references share the process,",
         "passives and supply of a crossing away from 27 C, where the trim would be made,",
-        "and run the core, bias and network benches only.",
+        "and run the core, bias and network benches only. The points marked as",
+        "overdrive points complete each set at -40, 27 and 85 C and run the core",
+        "bench only.",
         "",
     ]
     out += table(["Point", "MOS", "Passives", "Temp (C)", "vdd (V)", "vcm (V)", "Case"],
@@ -443,6 +499,24 @@ def record(runs, found, command, stamp, started, finished, workers):
         body.append(cells)
     out += table(["Figure", "Limit", *[crossing.name for crossing in CROSSINGS]], body)
 
+    table_found, _ = overdrive_table(runs)
+    out += ["The overdrive is also judged for every set of process, passives and supply",
+            "at -40, 27 and 85 C, 21 points in all, against 150 to 200 mV and within 4 %",
+            "of the set's 27 C value. A value marked (x) misses its limit.", ""]
+    body = []
+    for key in SETS:
+        cells = [f"{key[0]} {key[1]} {key[2]:.2f} V"]
+        for temp in TEMPERATURES:
+            entry = table_found[key][temp]
+            if entry is None:
+                cells.append("failed")
+                continue
+            vov, drift = entry
+            mark = "" if 150 <= vov <= 200 and -4 <= drift <= 4 else " (x)"
+            cells.append(f"{vov:.1f} ({drift:+.2f} %){mark}")
+        body.append(cells)
+    out += table(["Set", *[f"{temp:+d} C, mV (drift)" for temp in TEMPERATURES]], body)
+
     out += heading("5 Other figures")
     out += ["The figures below are printed by the same runs and are not judged. A blank",
             "cell is a bench or figure that the point does not run.", ""]
@@ -464,8 +538,13 @@ def record(runs, found, command, stamp, started, finished, workers):
     failed = [run for run in runs.values() if run.fault]
     missed = [(crossing, bench, limit, value) for (crossing, bench), checks in found.items() if checks
               for limit, value, met in checks if not met]
+    _, overdrive_misses = overdrive_table(runs)
     out += heading("6 Misses and failures")
-    if not failed and not missed:
+    if overdrive_misses:
+        out += ["The overdrive missed at the following points.", ""]
+        out += [f"- {line}" for line in overdrive_misses]
+        out.append("")
+    if not failed and not missed and not overdrive_misses:
         out += ["Every block met every limit at every crossing, and every run finished.", ""]
     if missed:
         out += ["The following limits were missed.", ""]
@@ -507,7 +586,11 @@ def main():
         else:
             missed = [f"{limit.figure}={value:.4g}" for limit, value, met in checks if not met]
             print(f"{name:16s} {bench:6s} {'missed ' + ', '.join(missed) if missed else 'met'} ({run.seconds:.0f} s)")
+    _, overdrive_misses = overdrive_table(runs)
+    for line in overdrive_misses:
+        print(line)
     complete = all(checks is not None and all(met for _, _, met in checks) for checks in found.values())
+    complete = complete and not overdrive_misses
     return 0 if complete else 1
 
 
