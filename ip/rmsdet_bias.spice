@@ -16,7 +16,7 @@
 * mirror's own error is common to all of them. The level, 17.5 uA at tt, is
 * the least that keeps 16 mV of range at every crossing.
 
-.param dac_fingers = 54
+.param dac_fingers = 55
 
 * ------------------------------------------------------------------------------
 * Reference
@@ -97,18 +97,18 @@ xmc11 ctat_r      en          vdd         vdd         sg13_lv_pmos w=1u    l=0.1
 * about 3 % from 27 to 85 C and rises as much at -40 C, which offsets most of
 * the rise of 1/(2 gm) against R1 in the network's gain.
 
-xov1  ov_gate     pbias       vdd         vdd         sg13_lv_pmos w=1.15u l=2u              $ reference share
-xov2  ov_gate     ptat_pbias  vdd         vdd         sg13_lv_pmos w=1.52u l=2u              $ PTAT share
-xbc2  ov_gate     ctat_gate   vdd         vdd         sg13_lv_pmos w=4u    l=1u              $ copy of xbc1, Veb share
-xnk   ov_gate     ov_fb       vss         vss         sg13_lv_nmos w=0.97u l=2u              $ replica share, drained
-xrx   ov_gate     ov_diode    vss                     rppd         w=0.5u  l=40.3u  b=5
+xov1  ov_gate     pbias       vdd         vdd         sg13_lv_pmos w=1.28u l=2u              $ reference share
+xov2  ov_gate     ptat_pbias  vdd         vdd         sg13_lv_pmos w=1.66u l=2u              $ PTAT share
+xbc2  ov_gate     ctat_gate   vdd         vdd         sg13_lv_pmos w=8u    l=2u              $ copy of xbc1, Veb share
+xnk   ov_gate     ov_fb       vss         vss         sg13_lv_nmos w=1.74u l=8u              $ replica share, drained
+xrx   ov_gate     ov_diode    vss                     rppd         w=0.5u  l=40.0u  b=5
 xmw   ov_diode    ov_diode    vss         vss         sg13_lv_nmos w=100u  l=2u     ng=20   $ W/L 50, weak inversion
 xmr   ov_replica  ov_gate     ov_source   vss         sg13_lv_nmos w=2.5u  l=2u              $ half a 5u pair finger
 xms7  ov_source   en          vss         vss         sg13_lv_nmos w=2u    l=0.13u          $ blocks xmr leakage in power-down
 xmp7  ov_replica  ov_replica  vdd         vdd         sg13_lv_pmos w=8u    l=2u     ng=2
 xmo1  icore       ov_replica  vdd         vdd         sg13_lv_pmos w=16u   l=2u     ng=4    $ 1:2 into the tail diode
 xos   ov_fb       ov_replica  vdd         vdd         sg13_lv_pmos w=4u    l=2u              $ one xmp7 finger
-xnf   ov_fb       ov_fb       vss         vss         sg13_lv_nmos w=8u    l=2u     ng=8    $ weak inversion
+xnf   ov_fb       ov_fb       vss         vss         sg13_lv_nmos w=14u   l=8u     ng=7
 
 * ------------------------------------------------------------------------------
 * Veb share
@@ -126,11 +126,12 @@ xba1  ota_d       ctat_r      ota_tail    vss         sg13_lv_nmos w=2u    l=4u 
 xba2  ctat_gate   ctat_e      ota_tail    vss         sg13_lv_nmos w=2u    l=4u
 xba3  ota_d       ota_d       vdd         vdd         sg13_lv_pmos w=2u    l=2u
 xba4  ctat_gate   ota_d       vdd         vdd         sg13_lv_pmos w=2u    l=2u
-xbat  ota_tail    nbias       vss         vss         sg13_lv_nmos w=0.5u  l=2u             $ one xmn1 finger, 0.24 uA
-xbc1  ctat_r      ctat_gate   vdd         vdd         sg13_lv_pmos w=4u    l=1u
-xrc   ctat_r      ctat_rs     vss                     rppd         w=0.5u  l=48.2u  b=19
+xbat  ota_tail    nbias       vss         vss         sg13_lv_nmos w=1u    l=2u     ng=2    $ two xmn1 fingers, 0.49 uA
+xbc1  ctat_r      ctat_gate   vdd         vdd         sg13_lv_pmos w=8u    l=2u
+xrc   ctat_r      ctat_rs     vss                     rppd         w=0.5u  l=51.2u  b=19
+xrz   ctat_z      ctat_r      vss                     rppd         w=0.5u  l=31u    b=5
 xms8  ctat_rs     en          vss         vss         sg13_lv_nmos w=1u    l=0.13u          $ cuts xrc in power-down
-xcm   ctat_gate   ctat_r                              cap_cmim     w=12u   l=12u            $ 0.22 pF, 4 % undershoot at worst
+xcm   ctat_gate   ctat_z                              cap_cmim     w=12u   l=12u            $ 0.22 pF, 4 % undershoot at worst
 
 * ------------------------------------------------------------------------------
 * Op-amp output, sinking
@@ -150,11 +151,11 @@ xms5  iamp        en          amp_switch  vss         sg13_lv_nmos w=6u    l=0.1
 * of Vds at L = 2u, so xmo5 holds the drain of xmo7 near nbias, close to the
 * Vds of xnd and independent of the supply. Its gate is clamped in power-down.
 
-xcc   dac_sum     ctat_gate   vdd         vdd         sg13_lv_pmos w=3.6u  l=1u              $ Veb share
-xpc   dac_sum     ptat_pbias  vdd         vdd         sg13_lv_pmos w=0.86u l=2u              $ PTAT share
-xos2  dac_sum     ov_fb       vss         vss         sg13_lv_nmos w=0.5u  l=2u              $ replica share, drained
-xnd   dac_sum     dac_sum     vss         vss         sg13_lv_nmos w=4u    l=2u     ng=4
-xmo7  dac_mirror  dac_sum     vss         vss         sg13_lv_nmos w={1u*dac_fingers} l=2u ng={dac_fingers}
+xcc   dac_sum     ctat_gate   vdd         vdd         sg13_lv_pmos w=7.0u  l=2u              $ Veb share
+xpc   dac_sum     ptat_pbias  vdd         vdd         sg13_lv_pmos w=0.96u l=2u              $ PTAT share
+xos2  dac_sum     ov_fb       vss         vss         sg13_lv_nmos w=0.7u  l=8u              $ replica share, drained
+xnd   dac_sum     dac_sum     vss         vss         sg13_lv_nmos w=4u    l=1u     ng=4
+xmo7  dac_mirror  dac_sum     vss         vss         sg13_lv_nmos w={1u*dac_fingers} l=1u ng={dac_fingers}
 xmo5  dac_cascode ref_loop    dac_mirror  vss         sg13_lv_nmos w=80u   l=1u     ng=20   $ 5x the density of xmn2, source near nbias
 xms6  idac        en          dac_cascode vss         sg13_lv_nmos w=40u   l=0.13u  ng=8
 

@@ -24,8 +24,13 @@ module rmsdet_ctrl (
             tap[gain] = 1'b1;
     end
 
-    // Offset DAC steering, active-low PMOS gates, both open in power-down
-    assign dac_p_n = ~({9{en}} & ofs);
-    assign dac_n_n = ~({9{en}} & ~ofs);
+    // Offset DAC steering, active-low PMOS gates, both open in power-down.
+    // The DAC turns |2 ofs - 511| units on, all into the leg of the code's
+    // sign, and leaves the rest off, so that neither leg carries current that
+    // the code does not need. Bit 0 is always on.
+    logic [8:0] magnitude;
+    assign magnitude = {ofs[8] ? ofs[7:0] : ~ofs[7:0], 1'b1};
+    assign dac_p_n = ~({9{en & ofs[8]}} & magnitude);
+    assign dac_n_n = ~({9{en & ~ofs[8]}} & magnitude);
 
 endmodule

@@ -34,11 +34,16 @@ module rmsdet_ctrl_tb;
         logic [15:0] want_tap;
         logic [8:0]  want_p;
         logic [8:0]  want_n;
+        integer      difference;
+        integer      size;
         for (int i = 0; i < 16; i++)
             want_tap[i] = (en === 1'b1) && (gain == i);
+        // |2 ofs - 511| units, into the p leg for codes from 256 up
+        difference = 2 * ofs - 511;
+        size = difference < 0 ? -difference : difference;
         for (int i = 0; i < 9; i++) begin
-            want_p[i] = (en === 1'b1) ? !ofs[i] : 1'b1;
-            want_n[i] = (en === 1'b1) ?  ofs[i] : 1'b1;
+            want_p[i] = !((en === 1'b1) && difference > 0 && size[i]);
+            want_n[i] = !((en === 1'b1) && difference < 0 && size[i]);
         end
 
         vectors++;
