@@ -8,11 +8,13 @@
 + inj_p inj_n
 
 * The unit is 34 nA at typical, entering each leg 30 kOhm from its far end,
-* so one code (one unit moved from leg to leg) is 2.1 mV at vout and the range
-* stays above 16 mV at the squarer at ff and 85 C. Every bit always flows into
-* one leg or the other, so the total never changes with the code. Half the
-* total flows in each leg and lifts its injection node, on the vout side
-* above vout, so the total is held to what the range needs.
+* so one code is 2.1 mV at vout and the range stays above 16 mV at the
+* squarer at ff and 85 C. The logic turns |2 code - 511| units on, all into
+* one leg, and the rest off, so a leg carries only the current that the code
+* needs. Steering every unit into one leg or the other lifted the vout-side
+* injection node by half the total and left its bit sources 88 mV of
+* headroom at 1.08 V for a part trimmed to code 210
+* (doc/failures/dac-leg-compliance.md).
 * Unit 0.3u/16u (4.8 um2) sits near gm/I = 10, for about 1 % one sigma a unit
 * and 0.24 LSB one sigma at the MSB transition. Bit k is 2^k unit fingers.
 
