@@ -442,10 +442,14 @@ the cheaper benches, whose costs are in the sign-off budget record
        trimmed at 27 C: a part with +3.1 mV at the squarer trims to code 210
        and reads +1.42 dB, with 88 mV of headroom left to its bit sources.
      - moderate
-     - Not built yet. The DAC's common half is to be cancelled in each leg,
-       with a crossings row for parts 3 sigma either side at 200 mV
+     - Fixed. The logic turns only |2 ofs - 511| units on, all into the leg
+       of the code's sign, so a leg carries only the current that its code
+       needs. Sinks that cancelled the common current were tried first and
+       cost trim range or supply current
        (doc/failures/dac-leg-compliance.md).
-     - dac_leg_headroom in signoff/pending, until the crossings row exists.
+     - offset_neg_200mv and offset_pos_200mv in
+       signoff/rmsdet_crossings.toml, two parts about 3 mV off either way at
+       the three crossing corners.
    * - K5
      - Slow, 100 mV peak, codes 8 and 256, C2 at four times its value: hold
        falls at 0.83 us and the reading is within 0.5 dB 6.16 us after en.
@@ -453,3 +457,102 @@ the cheaper benches, whose costs are in the sign-off budget record
      - Not built yet. The long time constant is to wake through the gear
        shift too, so that both modes meet the 5 us wake row.
      - selectable_averaging in signoff/pending, until the mode's rows exist.
+
+6 Review of the flat-overdrive bias
+===================================
+
+Before the overdrive generator was changed, a reviewer given the
+specification and the change worked cases through a first cut of it in
+scratch simulations of the bias block and the core, and of the whole
+detector where a case needed it. That cut summed a Veb share, a PTAT share
+and a reference share into the shift, with xbc1 and xbc2 at 4u/1u and no
+resistor in series with xcm, and kept the old DAC mix. The table below
+gives each case with what became of it in the design. Mismatch runs used the
+kit's MOS mismatch sections with fixed seeds, without resistor or bipolar
+mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 10 48
+
+   * - Id
+     - Case and finding
+     - Verdict
+     - What became of it
+   * - R1
+     - Start-up from zero current at ss and ff, 1.08 V, -40 C, from en, from
+       supply ramps of 1 us, 200 us and 2 ms, and from four forced initial
+       states. Every run ends at the operating point, and no second stable
+       state was found. The whole-detector start-up grew from 0.62 to
+       0.86 us at worst.
+     - holds
+     - Kept. The OTA tail is now two xmn1 fingers, for the slew of the
+       Veb loop at en, and the DAC mirror is short. reference_startup and
+       dac_bit_before_hold are met at every corner and crossing.
+   * - R2
+     - en low for 150 ns and high again: the tail current is back within
+       2 % in 0.21 to 0.82 us, like a cold start.
+     - holds
+     - Kept. The settle bench's short-sleep part covers the wake.
+   * - R3
+     - Supply steps between 1.08 and 1.32 V in 100 ns: peaks of +26 and
+       -27 % in the tail current, back within 1 % in 0.44 us.
+     - holds
+     - Kept, no row judges it.
+   * - R4
+     - Planted 3-sigma threshold shifts on each new device: xbc2 against
+       xbc1 moves the overdrive drift by up to 3 points, to +4.9 %. Every
+       other device moves it by 0.8 points or less.
+     - fails
+     - Fixed. xbc1, xbc2 and the DAC's copy xcc are 8u/2u.
+   * - R5
+     - 80 seeded mismatch samples over the 21 points: the worst drift per
+       sample averages 3.27 %, and 4 samples drift past 4 %.
+     - fails
+     - Fixed with R4. On the design, 30 seeded samples of the core bench
+       drift by 3.1 % at most, with none past 4 % (scratch runs).
+   * - R6
+     - Headroom of the new devices at 1.08 V: 83 mV above the saturation
+       voltage at least, on xba2.
+     - holds
+     - Kept.
+   * - R7
+     - Loop gain of the Veb loop at the 21 points: phase margin 60 to 74
+       degrees.
+     - holds, no margin
+     - Fixed. xrz, 97 kOhm of rppd in series with xcm, moves the
+       right-half-plane zero. With the doubled OTA tail the small-step
+       undershoot of ctat_r is at most 5.4 % (scratch runs).
+   * - R8
+     - Power-down current at ff, 85 C, 1.32 V: the new branches add 7 nA.
+     - holds
+     - Kept. power_down_current is met.
+   * - R9
+     - The pnpMPA sends 31 to 68 % of its emitter current to the substrate,
+       dissipates under 0.3 uW, and its Veb spreads 8 mV over process at
+       27 C. Its model has no self-heating network.
+     - holds
+     - Kept. A substrate tie beside xq1 is a matter for the bias block's
+       layout, which is not drawn yet.
+   * - R10
+     - Noise of the shift and the tail current: the output noise moved from
+       701.0 to 703.7 uV rms at tt.
+     - holds
+     - Kept. output_noise is met.
+   * - R11
+     - The DAC correction drifts -4.2 to +8.6 % with the old DAC mix.
+     - fails
+     - Fixed. The DAC current is now a Veb share and a PTAT share summed
+       into one diode, less a copy of the replica current
+       (doc/failures/dac-correction-drift.md). correction_drift is met.
+   * - R12
+     - Active power at tt: 0.2989 mW against 0.3007 mW.
+     - holds
+     - Kept. With the sign-magnitude DAC the detector draws less still.
+   * - R13
+     - The change's own scratch figures reproduce.
+     - holds
+     - Kept. The overdrive now also drains a copy of the replica current,
+       which removes the bow of its drift over temperature and lets it tilt
+       by about 2.5 % against the network's gain drift
+       (doc/failures/tail-vov-spread.md).

@@ -37,10 +37,34 @@ Wider units lower the sources' saturation voltage, but they hold less than the
 lift takes away, and their gate area delayed the DAC bit past the wake hold at
 ss devices, bcs passives and -40 C (-0.03 us), so they were not taken.
 
-## 3 Fix
+## 3 Attempts
 
-The bias mix is scaled to 39, 41 and 21 fingers, 17.5 uA at tt, which keeps
-the ratios of the correction-drift search and leaves 17.4 mV of range at the
-worst crossing. A DAC that cancels the common half of its current in each leg
-would remove the limit, and is a change of the network that was not tried
-here.
+At 17.5 uA a part 3 sigma off still read 200 mV peak 1.42 dB high with ss
+devices, bcs passives, 1.08 V and -40 C (design review K4). The offset parts
+bench (benches/offset_parts.py) trims two parts about 3 mV off either way at
+27 C and reads each at 200 mV peak, and the rows offset_neg_200mv and
+offset_pos_200mv of signoff/rmsdet_crossings.toml hold them to 1 dB.
+
+| Attempt | Change | +3 mV part at ss_bcs (dB) | Cost |
+|---|---|---|---|
+| 1 | NMOS sinks of half the DAC total at inj_p and inj_n | +0.69 | trim range 15.9 to 16.1 mV, below 16 |
+| 2 | NMOS sinks of a quarter of the total, mirrored from 16 bit units | +0.62 | 6.8 uA more supply current, 0.309 mW at tt |
+| 3 | sign-magnitude steering in the logic | +0.27 | none |
+
+Attempts 1 and 2 were runs on a scratch branch that was not merged, with
+`signoff sim signoff/rmsdet_crossings.toml offset_parts --corner ss_bcs` and
+the front and power benches. The sinks return DAC current to vss that used
+to flow into vout and the leg divider, which the op-amp's output stage and
+the divider then draw from the supply, and their output conductance raised
+the network's gain against the correction.
+
+## 4 Fix
+
+The logic turns |2 ofs - 511| units on, all into the leg of the code's
+sign, and leaves the other units off (attempt 3). The difference between
+the legs is the same as before at every code, so the trim and the model are
+unchanged, but a leg carries only the current that the code needs, and the
+supply current falls by the units that are off. The magnitude's top bit
+moves at codes 127 to 128 and 383 to 384, away from the nominal code, and
+codes 255 and 256 differ by the sign of the same unit. The DAC block bench
+of the crossings record measures the steps around code 384.

@@ -40,10 +40,38 @@ Attempt 3 is the design. It lifts ff devices on wcs passives at 27 C from
 147.7 to 151.2 mV and keeps the pair unsteered through 202.1 mV at every point
 of the record, and it leaves the two cold ff points below 150 mV.
 
-## 3 Still open
+Attempt 4 replaced the reference share by a share made from the Veb of a
+pnpMPA over rppd, which falls with temperature and has a process spread of a
+few mV, kept a small reference share and a PTAT share, and halved the
+replica. Scratch runs of the core bench at the 21 points gave 161.0 to
+179.6 mV, a ratio of 1.115, with every set within +1.2 to +3.0 % of its 27 C
+value. The drift was bowed, high at both ends, and a tilt that would offset
+the network's gain drift pushed the cold ends past 4 %.
 
-The row vov of signoff/rmsdet_crossings.toml stays in signoff/pending with the
-figures above. A ratio of 1.33 needs an overdrive generator whose process
-spread does not come from a Vgs, such as a shift made from a PTAT current
-alone with a separate process correction, which changes the bias block and was
-not tried here.
+Attempt 5 added xnk, which drains a copy of the replica current from the
+shift. The replica current falls with the mobility and bends the shift the
+other way, so the bow goes and the overdrive can be tilted. A tilt of about
+3 % left the tails with no headroom with ss devices and bcs passives at
+-40 C, where 11 of 40 seeded mismatch samples then drifted past 4 %. The
+design tilts by 2 to 2.6 % and keeps 12 mV of tail headroom there.
+
+| Attempt | Shift | Overdrive over 21 points (mV) | Ratio | Drift from 27 C |
+|---|---|---|---|---|
+| 4 | Veb, PTAT and reference shares | 161.0 to 179.6 | 1.115 | +1.2 to +3.0 % |
+| 5, tilt 2.6 % | as 4, with the replica drained | 158.9 to 185.1 | 1.165 | -3.3 to +3.6 % |
+| 5, design | as 4, with the replica drained, tilt 2 % | 154.3 to 175.8 | 1.139 | -2.5 to +2.6 % |
+
+Attempts 4 and 5 were scratch runs of the core bench with the bias block
+alone changed. The design's figures at the 21 points come from the
+crossings record (doc/records/crossings.rst).
+
+## 3 Fix
+
+The overdrive generator of rmsdet_bias now sums a Veb share, a PTAT share
+and a small reference share over rppd and drains a copy of the replica
+current (attempt 5, design). The row vov of signoff/rmsdet_crossings.toml
+and the new row vov_drift, the overdrive against its 27 C value, are met at
+the three crossing corners, and the crossings record judges both at the 21
+points. With the kit's MOS mismatch sections, 30 seeded samples of the core
+bench drifted by 3.1 % at most (scratch runs, mismatch of the bias, core and
+common-mode sense; resistor and bipolar mismatch not included).
