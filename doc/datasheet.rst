@@ -22,9 +22,20 @@ is vout - vzero, so the absolute level of vzero (vdd/4) drops out.
 
 The tails are set for a fixed overdrive rather than a fixed current, because
 the squarer's gain K follows one over the pair's overdrive. An overdrive
-generator in the bias block holds the gate of a one-finger replica of a pair
-device a shift above a weak-inversion diode, made by a reference share and a
-PTAT share through an rppd, and both tails copy the replica's current.
+generator in the bias block holds the gate of a replica of half a pair
+finger a shift above a weak-inversion diode, and both tails copy the
+replica's current. The shift is a current through an rppd: mostly the Veb of
+a pnpMPA over rppd, held by a small amplifier loop, with a PTAT share and a
+small reference share, less a copy of the replica current. The overdrive so
+stays within 154 to 176 mV at every process, passives and supply, and it
+falls by 2 to 3 % from -40 to 85 C, which offsets part of the network's
+gain drift.
+
+The offset DAC turns only |2 ofs - 511| units on, all into the leg of the
+code's sign, so a leg of the network carries only the current that its code
+needs. Its reference current is a Veb share and a PTAT share less a copy of
+the replica current, so that its correction at the squarer holds within 2 %
+over temperature.
 
 After en rises, the op-amp follows vzero while its bias comes up, so that the
 averaging capacitor starts from its zero-reading state. While it follows,

@@ -36,13 +36,13 @@ drawn (layout/rmsdet_core.py), and every bench simulates its extraction.
 
 | Cell | Contents |
 |---|---|
-| rmsdet_bias | Vgs-over-rppd reference and PTAT loop, each with its own start-up, overdrive generator for the squarer tails, mirror tree, three-share DAC current |
+| rmsdet_bias | Vgs-over-rppd reference and PTAT loop, each with its own start-up, Veb-over-rppd loop on a pnpMPA, overdrive generator for the squarer tails, mirror tree, DAC current from Veb, PTAT and replica shares |
 | rmsdet_core | signal and replica pairs (10u/2u), matched tails of 42 uA at tt, drain header switch; drawn common-centroid |
 | rmsdet_cmsense | 50 kOhm rppd from each input to the replica gates, cap_cmim to vss |
 | rmsdet_opamp | PMOS-input folded cascode into a PMOS common-source stage, Miller compensation, power-down, wake hold |
 | rmsdet_lpf | rppd ladders with 16 gain taps, 1.5 pF averaging capacitors (tau 0.45 us), ripple section, two vdd/4 dividers, op-amp input switches for the wake |
-| rmsdet_dac | 9-bit binary-weighted PMOS DAC, 34 nA unit, 17.5 uA quarter-length reference diode, each bit steered between the two legs |
-| rmsdet_ctrl | one-hot tap decoder, DAC steering gates and enables, SystemVerilog synthesised to sg13g2 cells |
+| rmsdet_dac | 9-bit binary-weighted PMOS DAC, 34 nA unit, 17.5 uA quarter-length reference diode, |2 ofs - 511| units on, all into the leg of the code's sign |
+| rmsdet_ctrl | one-hot tap decoder, sign-magnitude DAC steering gates and enables, SystemVerilog synthesised to sg13g2 cells |
 
 ## 2 Ports
 
