@@ -115,7 +115,7 @@ takes 8 to 13 readings.
 5 Electrical characteristics
 ============================
 
-Every figure below is from the CI run of commit e39c68b (`bash .ci/run` on a
+Every figure below is from the CI run of commit c97ea39 (`bash .ci/run` on a
 clean clone with an empty HOME, which runs `signoff run` on
 signoff/rmsdet.toml, signoff/rmsdet_core.toml and signoff/rmsdet_opamp.toml).
 The detector rows simulate the drawn core and the drawn op-amp from their
@@ -135,97 +135,97 @@ after the 27 C trim.
    * - Error at 100 mV peak
      - 10 MHz, trimmed, corner temperature
      - +/-2 dB
-     - -0.01 / +0.49 / -0.68 dB
+     - -0.05 / +0.23 / -0.31 dB
      - extracted core and op-amp
    * - Error at 40 mV peak
      - 10 MHz, -40 / 85 C
-     - +/-2 dB
-     - +0.45, -0.84 / +0.42, -0.84 / +0.40, -0.96 dB
+     - +/-2 dB, and +/-0.5 dB (project row)
+     - +0.39, -0.33 / +0.45, -0.24 / +0.42, -0.38 dB
      - extracted core and op-amp
    * - Error at 89 mV peak
      - 10 MHz, -40 / 85 C
-     - +/-2 dB
-     - +0.54, -0.60 / +0.48, -0.62 / +0.50, -0.69 dB
+     - +/-2 dB, and +/-0.5 dB (project row)
+     - +0.20, -0.34 / +0.24, -0.27 / +0.27, -0.32 dB
      - extracted core and op-amp
    * - Error at 200 mV peak
      - 10 MHz, -40 / 85 C
-     - +/-2 dB
-     - +0.65, -0.53 / +0.72, -0.54 / +0.61, -0.62 dB
+     - +/-2 dB, and +/-0.5 dB (project row)
+     - +0.23, -0.35 / +0.27, -0.29 / +0.33, -0.30 dB
      - extracted core and op-amp
    * - Two equal tones against one
      - same mean square, 10 MHz
      - +/-0.5 dB
-     - +0.008 / +0.018 / +0.003 dB
+     - +0.007 / +0.020 / -0.001 dB
      - extracted core and op-amp
    * - Frequency response
      - 100 MHz against 10 MHz, 100 mV peak
      - +/-1 dB
-     - -0.006 / -0.007 / -0.005 dB
+     - -0.006 / -0.006 / -0.005 dB
      - extracted core and op-amp
    * - Ripple at vout
      - 10 MHz, 100 mV peak
      - 0.3 dB (stretch)
-     - 0.064 / 0.080 / 0.036 dB
+     - 0.066 / 0.078 / 0.041 dB
      - extracted core and op-amp
    * - Wake to within 0.5 dB
      - 100 mV peak, nominal, two 3 mV offset parts, a 150 ns sleep and a 3-sigma short hold, corner temperature
      - 5 us
-     - 2.33 / 2.52 / 2.49 us
+     - 2.37 / 2.48 / 2.43 us
      - extracted core and op-amp
    * - Wake to within 0.5 dB
      - 40 mV peak, nominal, two 3 mV offset parts, a 150 ns sleep and a 3-sigma short hold, -40 / 85 C
      - 5 us
-     - 2.38, 2.84 / 2.72, 3.14 / 2.02, 2.73 us
+     - 2.32, 2.67 / 2.62, 2.89 / 1.97, 2.43 us
      - extracted core and op-amp
    * - Wake to within 0.5 dB
      - 200 mV peak, nominal and offset parts, -40 / 85 C
      - 5 us
-     - 2.18, 2.63 / 2.92, 2.93 / 1.87, 2.44 us
+     - 2.22, 2.58 / 2.47, 2.82 / 1.87, 2.43 us
      - extracted core and op-amp
    * - Reference start-up
      - latest of reference, op-amp bias and DAC MSB, from en
      - 1 us
-     - 0.34 / 0.35 / 0.34 us
+     - 0.70 / 0.65 / 0.74 us
      - extracted core and op-amp
    * - DAC bit before the wake hold
      - hold falling less one DAC bit within 2 % of final (project row)
      - 0 us or more
-     - 0.59 / 0.53 / 0.69 us
+     - 0.12 / 0.19 / 0.17 us
      - extracted core and op-amp
    * - Active power
      - tt, zero input
      - 0.6 mW
-     - 0.301 mW
+     - 0.285 mW
      - extracted core and op-amp
    * - Power-down current
      - en low, inputs at vcm
      - 1 uA
-     - 0.016 / 0.0007 / 0.67 uA
+     - 0.016 / 0.0007 / 0.68 uA
      - extracted core and op-amp
    * - Amplifier phase margin
      - detector loop, rated load
      - 60 deg
-     - 108 / 98 / 136 deg
+     - 109 / 100 / 134 deg
      - extracted core and op-amp
    * - Follower phase margin during the wake hold
      - hold forced high, network and rated load (project row)
      - 60 deg
-     - 79 / 84 / 65 deg
+     - 82 / 84 / 69 deg
      - extracted core and op-amp
    * - Trimmed offset over temperature
      - 8 mismatch samples at tt, trimmed at 27 C, read at -40 and 85 C (project row)
      - 0.5
-     - 0.494 (worst)
+     - 0.440 (worst)
      - extracted core and op-amp
    * - Trimmed offset
      - 30 mismatch samples, 27 C, zero reading over 20 mV-peak reading
      - 0.5
-     - 0.25 (worst, tt)
+     - 0.29 (worst, tt)
      - extracted core and op-amp
    * - Untrimmed offset
      - 30 mismatch samples, squarer output, 3 sigma
      - none
-     - 2.69 mV (tt)
+     - 1.77 mV (tt)
      - extracted core and op-amp
    * - Squarer output
      - vs_sig - vs_rep at 100 mV DC, core alone
@@ -240,17 +240,17 @@ after the 27 C trim.
    * - Output noise
      - vout - vzero, 1 Hz to 10 MHz, zero input, nominal codes
      - 1 mV rms
-     - 0.701 / 0.626 / 0.750 mV rms
+     - 0.696 / 0.626 / 0.734 mV rms
      - extracted core, .noise
    * - Model against transistors
      - 100 mV peak, 10 MHz, same codes
      - +/-0.5 dB
-     - +0.008 / -0.024 / +0.007 dB
+     - +0.008 / +0.007 / +0.007 dB
      - model and extracted core and op-amp
    * - Gain K at gain code 8
      - 27 C, DC levels of the trim
      - 16 to 25 V/V^2
-     - 19.58 / 19.95 / 19.35 V/V^2
+     - 19.76 / 20.60 / 18.95 V/V^2
      - extracted core and op-amp
    * - Logic function and reset
      - every gain code, all 512 offset codes, en both ways; 51 reset cases
@@ -260,13 +260,13 @@ after the 27 C trim.
    * - Logic timing and routing
      - OpenROAD flow, 100 ns virtual clock, 5 % derate
      - slack 0 ns or more, 0 violations
-     - 40.34 ns slow, 40.14 ns fast, 0 violations
+     - 40.30 ns slow, 40.12 ns fast, 0 violations
      - routed logic, extracted parasitics
 
 Every row of this table is met. The rows without a project mark are the
-specification's. The trimmed offset over temperature is met by a narrow
-margin in the eight CI samples; the record of 30 samples at each corner
-(section 7) is of an earlier op-amp, and 18 of its 180 values are over 0.5.
+specification's. The trimmed offset over temperature is met in the eight CI
+samples, but the record of 30 samples at each corner (section 7) has 20 of
+its 180 values over 0.5.
 
 6 Law
 =====
@@ -285,40 +285,44 @@ the DC-fitted compression overshoots toward 200 mV.
 7 Error against amplitude and temperature
 =========================================
 
-The error after the 27 C trim stays within -0.96 to +0.72 dB at every corner,
-amplitude and end of the temperature range (CI run of commit e39c68b,
-extracted core and op-amp). It is positive at -40 C and negative at 85 C, as
-K at tap 0 still moves by about +0.5 dB at -40 C and -0.5 dB at 85 C at the
-crossings (crossings record of 2a5c097). The 40 mV reading at 85 C loses a
-further 0.3 to 0.4 dB, because the trim leaves -0.6 mV at offset code 256,
-where the half step is 1.04 mV. Between the ends the error moves
-monotonically.
-At -10 C it lies within +0.26 to +0.43 dB and at 55 C within -0.03 to
--0.27 dB at the three corners and amplitudes (error bench,
-`signoff sim signoff/rmsdet.toml error --corner tt,slow,fast --at temp=-10,55`
-on a scratch copy with the circuit of commit 02c3edc, extracted core).
+The error after the 27 C trim stays within -0.38 to +0.45 dB at every corner,
+amplitude and end of the temperature range (CI run of commit c97ea39,
+extracted core and op-amp), so the project rows error_40mv_flat,
+error_89mv_flat and error_200mv_flat, which hold the error rows' figures to
++/-0.5 dB, are met. It is positive at -40 C and negative at 85 C, because
+the squarer's output resistance 1/(2 gm), about 2 kOhm at tt against the
+9.7 kOhm of R1 at tap 8, rises with temperature as the mobility falls, while
+the overdrive is held within 154 to 176 mV. The overdrive falls by 2 to 3 %
+over the range, which offsets part of it. The 40 mV reading carries the
+trim's residual of up to half an offset step, 1 mV at vout, and is the
+closest to the limits, +0.45 dB at slow and -40 C. Between the ends the error
+moves monotonically. At 0 C it lies within +0.06 to +0.27 dB and at 55 C
+within -0.17 to -0.03 dB at the three corners and amplitudes (error bench,
+`signoff sim signoff/rmsdet.toml error --corner tt,slow,fast --at temp=0,55`
+on commit 1b5de12, whose circuit is that of c97ea39, extracted core and
+op-amp).
 
 .. image:: plots/rmsdet_error.png
 
 Over 30 mismatch samples at each corner, trimmed at 27 C and read at -40 and
-85 C, the error stays within -1.08 to +1.29 dB. The zero-input reading then
-moves by 1.60 mV at tt (one sigma, -40 to 85 C), and 18 of the 180 offset
-ratios exceed 0.5, up to 1.09 at fast and 85 C (`make mismatch-temperature` on
-commit 9d46d37, extracted core, recorded in the mismatch-over-temperature
-record). That op-amp was simulated from its schematic, with the pair in units
-but its extra output sink still switched by hold. For the op-amp as built,
-only the eight samples at tt of CI exist, which read 0.494 at most (CI run
-of commit e39c68b). For
-trimmed parts far from code 256 the offset DAC's own correction drift is now
-the larger share of the move (doc/failures/opamp-offset-drift.md).
+85 C, the error stays within -1.62 to +1.26 dB, and 20 of the 180 offset
+ratios exceed 0.5, up to 1.075 at fast and -40 C (`make mismatch-temperature`
+on commit ea04dfd, whose circuit is that of c97ea39, extracted core and
+op-amp, recorded in the mismatch-over-temperature record). The squarer's
+offset now holds over temperature, and the drift left is the op-amp's own
+input offset, about 0.2 mV over the range in the worst sample, 5.8 mV at
+vout through the noise gain (doc/failures/opamp-offset-drift.md). The eight
+samples at tt of CI read 0.440 at most (CI run of commit c97ea39).
 
 8 Wake
 ======
 
-The op-amp leaves its hold 0.80, 0.83 and 0.90 us after en at tt, slow and
+The op-amp leaves its hold 0.81, 0.84 and 0.91 us after en at tt, slow and
 fast, by which time the offset DAC's bits are within 2 % of their final
-current, 0.53 us or more earlier (startup deck, CI run of commit e39c68b,
-extracted core and op-amp). The hold timer runs on a copy of the op-amp's
+current, 0.12 us or more earlier (startup deck, CI run of commit c97ea39,
+extracted core and op-amp). With ss devices and bcs passives at 1.08 V and
+-40 C the margin is 0.02 us, because the DAC's Veb share waits for its loop
+to settle. The hold timer runs on a copy of the op-amp's
 bias, so the hold lengthens at hot corners as the follower slows, and it ends
 21 to 29 % of its length after the follower is within 2 mV of vzero at the
 corners and at -40 and 85 C, against a timer mismatch of 5.4 % at 3 sigma
@@ -339,13 +343,13 @@ Corner, temp, peak    Nominal      150 ns sleep  Timer short
 ====================  ===========  ============  ===========
 tt, 27 C, 100 mV      2.33 us      2.33 us       2.32 us
 slow, -40 C, 100 mV   2.47 us      2.47 us       2.42 us
-fast, 85 C, 100 mV    2.39 us      2.39 us       2.34 us
-tt, -40 C, 40 mV      2.12 us      2.12 us       2.12 us
-tt, 85 C, 40 mV       2.54 us      2.54 us       2.53 us
-slow, -40 C, 40 mV    2.47 us      2.47 us       2.42 us
-slow, 85 C, 40 mV     2.83 us      2.83 us       2.79 us
-fast, -40 C, 40 mV    1.82 us      1.82 us       1.77 us
-fast, 85 C, 40 mV     2.38 us      2.38 us       2.34 us
+fast, 85 C, 100 mV    2.38 us      2.38 us       2.34 us
+tt, -40 C, 40 mV      2.12 us      2.12 us       2.08 us
+tt, 85 C, 40 mV       2.49 us      2.49 us       2.44 us
+slow, -40 C, 40 mV    2.46 us      2.47 us       2.42 us
+slow, 85 C, 40 mV     2.73 us      2.73 us       2.73 us
+fast, -40 C, 40 mV    1.82 us      1.82 us       1.78 us
+fast, 85 C, 40 mV     2.32 us      2.32 us       2.28 us
 ====================  ===========  ============  ===========
 
 
@@ -371,11 +375,11 @@ corner (section 5). Both runs start pre-charged and use the same window, from
 10 Noise
 ========
 
-The output noise of vout - vzero from 1 Hz to 10 MHz is 0.701 mV rms at tt,
-0.626 mV at slow and 0.750 mV at fast, against 1 mV, a quarter of the
+The output noise of vout - vzero from 1 Hz to 10 MHz is 0.696 mV rms at tt,
+0.626 mV at slow and 0.734 mV at fast, against 1 mV, a quarter of the
 20 mV-peak reading. The figure comes from .noise of the whole detector at its
 operating point, with zero input, nominal codes and the rated load (noise
-bench, CI run of commit e39c68b, extracted core and op-amp). The detector is not clocked, so .noise
+bench, CI run of commit c97ea39, extracted core and op-amp). The detector is not clocked, so .noise
 covers it. The rppd resistors make their thermal noise in .noise, which a
 test of one resistor against 4kTR shows.
 
@@ -386,25 +390,29 @@ devices whose gates are on its inputs.
 ==========================================  ============
 Source                                      uV rms
 ==========================================  ============
-Squarer core                                343
-Op-amp, mirror, sinks and output stage      324
-Op-amp input pair                           300
+Squarer core                                341
+Op-amp, mirror, sinks and output stage      322
+Op-amp input pair                           299
 Common-mode sense, 50 kOhm                  271
-Ladders R1, taps and R2                     240
-Ripple section                              155
-Other network parts                         113
-Bias                                        83
-Flicker, all sources                        467
-White, all sources                          522
+Ladders R1, taps and R2                     239
+Ripple section                              154
+Other network parts                         111
+Bias                                        74
+Dividers                                    51
+Offset DAC                                  2
+Flicker, all sources                        465
+White, all sources                          518
 ==========================================  ============
 
 11 Power
 ========
 
-The detector draws 0.301 mW at tt from 1.20 V with zero input (CI run of
-commit e39c68b, extracted core and op-amp), of which the op-amp's output stage
-takes 45 uA and the offset DAC 17.5 uA. In power-down it draws 0.016 uA at tt
-and 0.67 uA at fast, 85 C and 1.32 V.
+The detector draws 0.285 mW at tt from 1.20 V with zero input and offset code
+256 (CI run of commit c97ea39, extracted core and op-amp), of which the
+op-amp's output stage takes 45 uA and the offset DAC's reference diode
+17.5 uA. The DAC's units add 34 nA for each of the |2 ofs - 511| that are on,
+at most 17.4 uA at codes 0 and 511. In power-down the detector draws
+0.016 uA at tt and 0.68 uA at fast, 85 C and 1.32 V.
 
 12 Drawn blocks
 ===============
@@ -454,24 +462,24 @@ the 27 C trim, and compares the two on a 100 mV-peak tone at 10 MHz. The
 model has no temperature or supply dependence of its own and does not model
 the wake from power-down.
 
-The parameters fitted at each corner in the CI run of commit e39c68b are
+The parameters fitted at each corner in the CI run of commit c97ea39 are
 listed below. The slow corner is fitted at -40 C and fast at 85 C.
 
 ==============================  ========  ========  ========
 Parameter                       tt        slow      fast
 ==============================  ========  ========  ========
-Trimmed codes, gain / offset    9 / 256   8 / 256   9 / 256
-k at gain code 8 (V/V^2)        19.58     19.95     19.35
-K at the trimmed code (V/V^2)   20.00     21.53     17.28
-gain_ratio                      1.0304    1.0305    1.0303
-zero (mV)                       -0.64     -0.20     -0.98
-offset_step (mV a code)         2.076     2.322     1.782
-compression (1/V^2)             0.86      4.76      0.48
+Trimmed codes, gain / offset    8 / 257   7 / 257   10 / 257
+k at gain code 8 (V/V^2)        19.76     20.60     18.95
+K at the trimmed code (V/V^2)   19.62     20.71     18.65
+gain_ratio                      1.0303    1.0302    1.0305
+zero (mV)                       +0.54     +1.19     -0.26
+offset_step (mV a code)         2.096     2.238     1.935
+compression (1/V^2)             0.71      1.14      0.33
 pair_offset (mV)                0.00      0.00      0.00
-tau (us)                        0.690     0.730     0.682
-tau2 (us)                       0.027     0.026     0.034
+tau (us)                        0.681     0.723     0.682
+tau2 (us)                       0.026     0.025     0.032
 vzero_ratio                     0.2489    0.2487    0.2491
-Model against transistors (dB)  +0.008    -0.024    +0.007
+Model against transistors (dB)  +0.008    +0.007    +0.007
 ==============================  ========  ========  ========
 
 A planted circuit fault with both R2 resistors drawn twice as wide moves k
@@ -484,28 +492,38 @@ signoff/rmsdet_crossings.toml runs the detector at three corners where the
 ranges of process, passives, supply and temperature cross: fast_hot_low (ff,
 bcs passives, 1.08 V, 85 C, vcm 0.75 V), ss_bcs (ss, bcs passives, 1.08 V,
 -40 C, vcm 0.65 V) and ff_wcs (ff, wcs passives, 1.32 V, -40 C, vcm 0.75 V).
-The overdrive, steering, trim range and correction drift are read at -40 and
-85 C, each at its corner's process, passives and supply. The table below
-gives the CI run of commit e39c68b, with the drawn core and op-amp extracted. A value
-marked (x) misses its limit and
-stands in signoff/pending.
+The overdrive, its drift from 27 C, steering, trim range and correction drift
+are read at -40 and 85 C, each at its corner's process, passives and supply.
+The table below gives the CI run of commit c97ea39, with the drawn core and
+op-amp extracted. Every row is met.
 
 ==============================  ==========  ====================  ====================  ====================
 Row                             Limit       fast_hot_low          ss_bcs                ff_wcs
 ==============================  ==========  ====================  ====================  ====================
-Error at 100 mV peak (dB)       +/-2        -0.72                 +0.58                 +0.43
-Gain code at 27 C               2 to 13     7                     11                    6
-Overdrive, -40 / 85 C (mV)      150 to 200  142.9 (x), 169.3      162.8, 191.6          146.5 (x), 169.6
-Steering, -40 / 85 C (mV)       200 min     202.2, 239.4          230.3, 271.0          207.2, 239.9
-Trim range, -40 / 85 C (mV)     16 min      17.96, 17.97          21.62, 22.57          18.44, 17.42
-Correction drift, -40 / 85 C    +/-2 %      -0.29, -0.27          -1.74, +2.63 (x)      +2.94 (x), -2.79 (x)
-Loop phase margin (deg)         60 min      138                   91                    105
-Start-up (us)                   1 max       0.51                  0.38                  0.49
-DAC bit before hold (us)        0 min       0.34                  0.22                  0.42
+Error at 100 mV peak (dB)       +/-2        -0.34                 +0.24                 +0.24
+Gain code at 27 C               2 to 13     9                     10                    7
+Overdrive, -40 / 85 C (mV)      150 to 200  168.8, 160.9          172.6, 164.6          161.5, 157.0
+Overdrive drift, -40 / 85 C     +/-4 %      +2.61, -2.16          +2.19, -2.54          +1.68, -1.17
+Steering, -40 / 85 C (mV)       200 min     238.7, 227.6          244.0, 232.8          228.5, 222.0
+Trim range, -40 / 85 C (mV)     16 min      20.86, 20.78          21.17, 21.49          19.97, 19.70
+Correction drift, -40 / 85 C    +/-2 %      +0.40, -0.04          +0.42, +1.87          +0.29, -1.10
+Loop phase margin (deg)         60 min      137                   93                    107
+Start-up (us)                   1 max       0.74                  0.59                  0.65
+DAC bit before hold (us)        0 min       0.12                  0.02                  0.27
+Part 3 mV off, 200 mV (dB)      +/-1        -0.30                 +0.33                 +0.31
+Part 3 mV off the other way     +/-1        -0.33                 +0.26                 +0.25
 ==============================  ==========  ====================  ====================  ====================
 
 The trim range is the smaller of the two ways from code 256, referred to the
 unloaded squarer output at gain code 8. The correction drift is that of the
 offset DAC's correction at the squarer output against its value at 27 C. The
-overdrive with ff devices at -40 C and the correction drift at three points
-are open (doc/failures/tail-vov-spread.md, doc/failures/dac-correction-drift.md).
+two offset parts widen or narrow one replica finger by 0.75 um, about 3 mV at
+the squarer either way, and are trimmed at 27 C.
+
+The crossings record (doc/records/crossings.rst, `make crossings` on commit
+ea04dfd, whose circuit is that of c97ea39) runs each block's bench at eleven
+crossings and judges the overdrive at 21 points, seven sets of process,
+passives and supply at -40, 27 and 85 C. The overdrive lies within 154.3 to
+175.8 mV and within -2.45 to +2.61 % of its set's 27 C value, and every block
+meets every limit at every crossing. The tails keep 12.4 mV of headroom with
+ss devices and bcs passives at -40 C, their least.

@@ -62,9 +62,9 @@ The top cell has the following ports; digital inputs are static CMOS levels.
 
 The figures below come from `signoff run` on signoff/rmsdet.toml,
 signoff/rmsdet_core.toml, signoff/rmsdet_opamp.toml and
-signoff/rmsdet_crossings.toml in the CI run of commit e39c68b on a clean clone
-with an empty HOME (`bash .ci/run`, 12.1 minutes on 8 cores with nothing
-else running, 82.3 CPU-minutes). The detector rows simulate the drawn core
+signoff/rmsdet_crossings.toml in the CI run of commit c97ea39 on a clean clone
+with an empty HOME (`bash .ci/run`), in which all four configurations signed
+off with SIGNOFF PASS. The detector rows simulate the drawn core
 and the drawn op-amp from their layouts with capacitance extracted, and every
 other block from its schematic with estimated wire loads (signoff labels such
 a row "schematic", because not every block is drawn). The Source column says
@@ -78,42 +78,43 @@ passives, 1.08 V, -40 C, vcm 0.65 V) and fast (ff, bcs passives, 1.32 V,
 
 | Row | Source | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| function_tt: 100 mV peak, 10 MHz, trimmed (dB) | extracted core and op-amp | -1 to 1 | -0.01 | | |
-| function (dB) | extracted core and op-amp | -2 to 2 | -0.01 | +0.49 | -0.68 |
-| error_40mv, -40 / 85 C (dB) | extracted core and op-amp | -2 to 2 | +0.45 / -0.84 | +0.42 / -0.84 | +0.40 / -0.96 |
-| error_89mv, -40 / 85 C (dB) | extracted core and op-amp | -2 to 2 | +0.54 / -0.60 | +0.48 / -0.62 | +0.50 / -0.69 |
-| error_200mv, -40 / 85 C (dB) | extracted core and op-amp | -2 to 2 | +0.65 / -0.53 | +0.72 / -0.54 | +0.61 / -0.62 |
-| two_tone (dB) | extracted core and op-amp | -0.5 to 0.5 | +0.008 | +0.018 | +0.003 |
-| frequency_response, 100 against 10 MHz (dB) | extracted core and op-amp | -1 to 1 | -0.006 | -0.007 | -0.005 |
-| ripple, stretch (dB) | extracted core and op-amp | 0.3 | 0.064 | 0.080 | 0.036 |
-| wake_settling, worst of five parts at 100 mV (us) | extracted core and op-amp | 5 | 2.33 | 2.52 | 2.49 |
-| wake_40mv, project row, -40 / 85 C (us) | extracted core and op-amp | 5 | 2.38 / 2.84 | 2.72 / 3.14 | 2.02 / 2.73 |
-| wake_200mv, project row, -40 / 85 C (us) | extracted core and op-amp | 5 | 2.18 / 2.63 | 2.92 / 2.93 | 1.87 / 2.44 |
-| power_down_current (uA) | extracted core and op-amp | 1 | 0.016 | 0.0007 | 0.67 |
-| active_power (mW) | extracted core and op-amp | 0.6 | 0.301 | | |
-| amplifier_stability, phase margin (deg) | extracted core and op-amp | 60 | 108 | 98 | 136 |
-| amplifier_stability_hold, project row (deg) | extracted core and op-amp | 60 | 79 | 84 | 65 |
-| reference_startup, latest of reference, op-amp bias and DAC MSB (us) | extracted core and op-amp | 1 | 0.34 | 0.35 | 0.34 |
-| dac_bit_before_hold, project row, hold fall less DAC MSB settling (us) | extracted core and op-amp | 0 or more | 0.59 | 0.53 | 0.69 |
-| trimmed_offset, worst of 30 samples | extracted core and op-amp | 0.5 | 0.25 | | |
-| untrimmed_offset, 3 sigma of 30 samples, stretch (mV) | extracted core and op-amp | none | -2.42 / +2.69 | | |
-| error_40mv_vcm, project row, worst read at vcm 0.65 and 0.75 V (dB) | extracted core and op-amp | -2 to 2 | -0.19 | +0.42 | -0.96 |
-| mismatch_temp_error, project row, 8 samples at -40 and 85 C (dB) | extracted core and op-amp | -2 to 2 | -1.14 to +0.69 | | |
-| mismatch_temp_offset, project row, 8 samples at -40 and 85 C | extracted core and op-amp | 0.5 | 0.494 | | |
+| function_tt: 100 mV peak, 10 MHz, trimmed (dB) | extracted core and op-amp | -1 to 1 | -0.05 | | |
+| function (dB) | extracted core and op-amp | -2 to 2 | -0.05 | +0.23 | -0.31 |
+| error_40mv, -40 / 85 C (dB) | extracted core and op-amp | -2 to 2 | +0.39 / -0.33 | +0.45 / -0.24 | +0.42 / -0.38 |
+| error_89mv, -40 / 85 C (dB) | extracted core and op-amp | -2 to 2 | +0.20 / -0.34 | +0.24 / -0.27 | +0.27 / -0.32 |
+| error_200mv, -40 / 85 C (dB) | extracted core and op-amp | -2 to 2 | +0.23 / -0.35 | +0.27 / -0.29 | +0.33 / -0.30 |
+| error_40mv_flat, error_89mv_flat, error_200mv_flat, project rows, same figures (dB) | extracted core and op-amp | -0.5 to 0.5 | met | met | met |
+| two_tone (dB) | extracted core and op-amp | -0.5 to 0.5 | +0.007 | +0.020 | -0.001 |
+| frequency_response, 100 against 10 MHz (dB) | extracted core and op-amp | -1 to 1 | -0.006 | -0.006 | -0.005 |
+| ripple, stretch (dB) | extracted core and op-amp | 0.3 | 0.066 | 0.078 | 0.041 |
+| wake_settling, worst of five parts at 100 mV (us) | extracted core and op-amp | 5 | 2.37 | 2.48 | 2.43 |
+| wake_40mv, project row, -40 / 85 C (us) | extracted core and op-amp | 5 | 2.32 / 2.67 | 2.62 / 2.89 | 1.97 / 2.43 |
+| wake_200mv, project row, -40 / 85 C (us) | extracted core and op-amp | 5 | 2.22 / 2.58 | 2.47 / 2.82 | 1.87 / 2.43 |
+| power_down_current (uA) | extracted core and op-amp | 1 | 0.016 | 0.0007 | 0.68 |
+| active_power (mW) | extracted core and op-amp | 0.6 | 0.285 | | |
+| amplifier_stability, phase margin (deg) | extracted core and op-amp | 60 | 109 | 100 | 134 |
+| amplifier_stability_hold, project row (deg) | extracted core and op-amp | 60 | 82 | 84 | 69 |
+| reference_startup, latest of reference, op-amp bias and DAC MSB (us) | extracted core and op-amp | 1 | 0.70 | 0.65 | 0.74 |
+| dac_bit_before_hold, project row, hold fall less DAC MSB settling (us) | extracted core and op-amp | 0 or more | 0.12 | 0.19 | 0.17 |
+| trimmed_offset, worst of 30 samples | extracted core and op-amp | 0.5 | 0.29 | | |
+| untrimmed_offset, 3 sigma of 30 samples, stretch (mV) | extracted core and op-amp | none | -1.77 / +1.74 | | |
+| error_40mv_vcm, project row, worst read at vcm 0.65 and 0.75 V (dB) | extracted core and op-amp | -2 to 2 | +0.07 | +0.45 | -0.38 |
+| mismatch_temp_error, project row, 8 samples at -40 and 85 C (dB) | extracted core and op-amp | -2 to 2 | -0.82 to +0.44 | | |
+| mismatch_temp_offset, project row, 8 samples at -40 and 85 C | extracted core and op-amp | 0.5 | 0.440 | | |
 | core_squarer, vs_sig - vs_rep at 100 mV DC (mV) | extracted core | 5 to 11 | 7.62 | 9.48 | 6.40 |
 | opamp_gain, open-loop gain in the difference network (dB) | extracted op-amp | 60 or more | 80.9 | 83.1 | 77.7 |
-| output_noise, project row, 1 Hz to 10 MHz (mV rms) | extracted core and op-amp | 1 | 0.701 | 0.626 | 0.750 |
-| model_agreement, 100 mV peak, 10 MHz (dB) | model against extracted core and op-amp | -0.5 to 0.5 | +0.008 | -0.024 | +0.007 |
-| model_k, project row, K at gain code 8 (V/V^2) | extracted core and op-amp | 16 to 25 | 19.58 | 19.95 | 19.35 |
+| output_noise, project row, 1 Hz to 10 MHz (mV rms) | extracted core and op-amp | 1 | 0.696 | 0.626 | 0.734 |
+| model_agreement, 100 mV peak, 10 MHz (dB) | model against extracted core and op-amp | -0.5 to 0.5 | +0.008 | +0.007 | +0.007 |
+| model_k, project row, K at gain code 8 (V/V^2) | extracted core and op-amp | 16 to 25 | 19.76 | 20.60 | 18.95 |
 | logic_bench, failures | RTL and netlist | 0 | 0 | | |
 | logic_reset, unknown outputs | RTL and netlist | 0 | 0 | | |
-| logic_slack_slow, logic_slack_fast (ns) | routed logic | 0 or more | 40.34 slow, 40.14 fast | | |
+| logic_slack_slow, logic_slack_fast (ns) | routed logic | 0 or more | 40.30 slow, 40.12 fast | | |
 | logic_routing, violations | routed logic | 0 | 0 | | |
 
-Every stretch row of error within 1 dB is met at every corner and at -40 and
-85 C, the worst being -0.96 dB at 40 mV peak, fast and 85 C. The aim of
-0.5 dB is not yet met. The trim picks gain codes 8 to 9 and offset code 256 at
-the three corners. The datasheet (doc/datasheet.rst) gives every figure with
+Every error row is met within 0.5 dB at every corner and at -40 and 85 C,
+the worst being +0.45 dB at 40 mV peak, slow and -40 C, so the project rows
+that hold the error to 0.5 dB are met as well. The trim picks gain codes 7
+to 10 and offset code 257 at the three corners. The datasheet (doc/datasheet.rst) gives every figure with
 its condition and source. Both drawn blocks have no DRC error and match their
 schematics in LVS. The project's kit-rule script measures every N+ area
 outside a well within 6.58 um (core) and 9.80 um (op-amp) of a substrate tie
@@ -123,38 +124,41 @@ signoff/rmsdet_crossings.toml runs the detector at three corners that cross
 the specification's ranges: fast_hot_low (ff, bcs passives, 1.08 V, 85 C, vcm
 0.75 V), ss_bcs (ss, bcs passives, 1.08 V, -40 C, vcm 0.65 V) and ff_wcs (ff,
 wcs passives, 1.32 V, -40 C, vcm 0.75 V). Its rows are the project's, and the
-rows of overdrive, steering, trim range and correction drift are read at -40
-and 85 C. The table below gives the same CI run, with the drawn core and
+rows of overdrive, overdrive drift, steering, trim range and correction
+drift are read at -40 and 85 C. The table below gives the same CI run, with the drawn core and
 op-amp extracted and the other blocks from their schematics.
 
 | Row | Limit | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|
-| function, 100 mV peak, trimmed (dB) | -2 to 2 | -0.72 | +0.58 | +0.43 |
-| gain_code at 27 C | 2 to 13 | 7 | 11 | 6 |
-| vov, -40 / 85 C (mV), open | 150 to 200 | 142.9 / 169.3 | 162.8 / 191.6 | 146.5 / 169.6 |
-| steer, -40 / 85 C (mV) | 200 or more | 202.2 / 239.4 | 230.3 / 271.0 | 207.2 / 239.9 |
-| trim_range at the squarer, -40 / 85 C (mV) | 16 or more | 17.96 / 17.97 | 21.62 / 22.57 | 18.44 / 17.42 |
-| correction_drift, -40 / 85 C (%), open | -2 to 2 | -0.29 / -0.27 | -1.74 / +2.63 | +2.94 / -2.79 |
-| opamp_margin, detector loop (deg) | 60 or more | 138 | 91 | 105 |
-| startup (us) | 1 | 0.51 | 0.38 | 0.49 |
-| dac_bit_before_hold (us) | 0 or more | 0.34 | 0.22 | 0.42 |
+| function, 100 mV peak, trimmed (dB) | -2 to 2 | -0.34 | +0.24 | +0.24 |
+| gain_code at 27 C | 2 to 13 | 9 | 10 | 7 |
+| vov, -40 / 85 C (mV) | 150 to 200 | 168.8 / 160.9 | 172.6 / 164.6 | 161.5 / 157.0 |
+| vov_drift, project row, -40 / 85 C against 27 C (%) | -4 to 4 | +2.61 / -2.16 | +2.19 / -2.54 | +1.68 / -1.17 |
+| steer, -40 / 85 C (mV) | 200 or more | 238.7 / 227.6 | 244.0 / 232.8 | 228.5 / 222.0 |
+| trim_range at the squarer, -40 / 85 C (mV) | 16 or more | 20.86 / 20.78 | 21.17 / 21.49 | 19.97 / 19.70 |
+| correction_drift, -40 / 85 C (%) | -2 to 2 | +0.40 / -0.04 | +0.42 / +1.87 | +0.29 / -1.10 |
+| opamp_margin, detector loop (deg) | 60 or more | 137 | 93 | 107 |
+| startup (us) | 1 | 0.74 | 0.59 | 0.65 |
+| dac_bit_before_hold (us) | 0 or more | 0.12 | 0.02 | 0.27 |
+| offset_neg_200mv, a part about 3 mV off, trimmed at 27 C (dB) | -1 to 1 | -0.30 | +0.33 | +0.31 |
+| offset_pos_200mv, a part about 3 mV off the other way (dB) | -1 to 1 | -0.33 | +0.26 | +0.25 |
 
-The rows still open, the crossing rows vov and correction_drift, stand in
-signoff/pending with their reasons and attempts, as do the active power above
-the budget of the op-amp's wake change, a 30-sample record of the op-amp as
-built, the blocks not yet drawn (the offset DAC and the common-mode sense,
-whose locked corners are copied), the two modes and the DAC's headroom at
-1.08 V.
+signoff/pending lists what is still open, with its reasons: the active
+power above the budget of the op-amp's wake change, the offset ratios over
+0.5 in the mismatch-over-temperature record, the blocks not yet drawn (the
+offset DAC and the common-mode sense, whose locked corners are copied) and
+the two modes.
 
-Two records outside CI are in doc/records. The mismatch-over-temperature
-record (30 samples at each corner, commit 9d46d37) simulates the drawn core
-from its extraction and the op-amp from its schematic, with its pair in units
-but its extra output sink still switched by hold. It keeps every error within
--1.08 to +1.29 dB, and 18 of its 180 offset ratios are over 0.5, up to 1.09 at
-fast and 85 C. The crossings record (commit 2a5c097) runs the block benches
-on their schematics at eleven crossings of the specification's ranges and
-lists the blocks that miss a limit. The op-amp's block bench holds 75 deg of
-phase margin or more at every crossing.
+Two records outside CI are in doc/records, both made on commit ea04dfd,
+whose circuit is that of c97ea39. The mismatch-over-temperature record (30
+samples at each corner) simulates the drawn core and op-amp from their
+extraction. It keeps every error within -1.62 to +1.26 dB, and 20 of its 180
+offset ratios are over 0.5, up to 1.075 at fast and -40 C, from the op-amp's
+own offset drift. The crossings record runs the block benches on their
+schematics at eleven crossings of the specification's ranges, and the core
+bench at 21 points, seven sets of process, passives and supply at -40, 27
+and 85 C. Every block meets every limit there, and the overdrive lies within
+154.3 to 175.8 mV and within -2.45 to +2.61 % of its set's 27 C value.
 
 ## 4 Set-up
 

@@ -182,3 +182,30 @@ share, but in a run of attempt 1 it lowered the hold-mode phase margin from
 16 values at 0.57, so it was not taken. Once the op-amp is drawn, its pair
 fingers are extracted as their own instances, as in the core, and the record
 is to be made again on that extraction.
+
+## 4 After the flat overdrive
+
+The mismatch-over-temperature record of commit ea04dfd (30 samples at each of
+tt, slow and fast, read at -40 and 85 C) has 20 of its 180 offset ratios over
+0.5, up to 1.075 at fast and -40 C, against 18 of 180 and 1.09 in the record
+of commit 9d46d37. Sample 21 is the worst at four of the six points. It trims
+to offset code 256, so the offset DAC adds nothing to its drift, and its
+squarer offset holds at 1.63 to 1.65 mV from -40 to 85 C, because the
+overdrive is now nearly flat. The op-amp's input, amp_p - amp_n, moves from
+1.55 to 1.76 mV over the range, and through the noise gain of about 27 that
+moves the reading from +1.99 to -3.81 mV, all of its drift (operating points
+of the record's own deck of sample 21 at tt, at -40, 27 and 85 C).
+
+| Attempt | Change | Ratios over 0.5 | Worst ratio | Run |
+|---|---|---|---|---|
+| 1 | op-amp loads in larger units (section 2), DAC mix of three shares | 18 of 180 | 1.09 | record of 9d46d37 |
+| 2 | flat overdrive, DAC mix of Veb and PTAT shares less the replica share | 20 of 180 | 1.075 | record of ea04dfd |
+| 3 | as 2, with the op-amp bias copied from the PTAT loop | 9 of 60 at tt | 0.858 | scratch run at tt, `signoff sim signoff/rmsdet.toml mismatch_temp --corner tt --samples 30` |
+
+The PTAT bias halves the drift of sample 21, but it moves other samples the
+other way, and at tt it leaves 9 of 60 ratios over 0.5 against 7 of 60 in
+the record, so it was not taken. A bias current that grew as the square of
+the temperature would hold the loads' gm against the weak-inversion pair's,
+and storing the op-amp's offset during the wake hold would cancel it, but a
+stored value must hold over an enabled time with no upper limit, and a
+switch leaks 0.27 pA at ff and 85 C. Neither is built.
