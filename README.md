@@ -196,9 +196,12 @@ script, runs `signoff run` on each configuration in signoff/ and prints
 signoff/pending. It ends by printing its own CPU time and that of every
 process it waited for, even when a step fails. CI is budgeted at 120
 CPU-minutes, so that a machine with 2 cores finishes it within about an hour.
-The CI run of commit e39c68b took 12.1 minutes on 8 cores with nothing else
-running and 82.3 CPU-minutes. Later runs of the same simulations took up to
-16.0 minutes and 89.9 CPU-minutes, as the machine's speed varies.
+The CI run of commit 2fb97a7 took 14.7 minutes on 8 cores with nothing else
+running and 97.3 CPU-minutes, against 82.3 for commit e39c68b. The rise is
+the offset parts bench of the crossings configuration (about 2.2 CPU-minutes)
+and the larger bias block in every detector run. The CI run of commit
+c97ea39, with a mismatch record running beside it, took 105.1 CPU-minutes,
+as a loaded machine's speed varies.
 
 `make bench-cost` signs every configuration off with tools/cpu/ngspice first
 on PATH, which logs the CPU time of each ngspice run, and tools/bench_cost.py
