@@ -64,3 +64,23 @@ widened (4u, 2u and 1u) so that the MSB source keeps its Vds at ss, 1.08 V and
 (bit_margin_us of at least 0 us) guards the order in signoff/rmsdet.toml and
 signoff/rmsdet_crossings.toml. The figures after the fix are in
 doc/design_review.rst (answer to H2), each with its run.
+
+## 5 With the Veb share
+
+When the DAC current was first taken from the Veb loop of the new overdrive
+generator, the bit settled 0.013 us after the hold fell with ss devices, bcs
+passives, 1.08 V and -40 C (`signoff sim signoff/rmsdet_crossings.toml
+startup --corner ss_bcs`, scratch runs of the flat-overdrive branch). Two
+causes added up. The Veb loop's Miller capacitor started from the full
+supply across it and slewed on a 0.24 uA tail, and the DAC's summing diode
+charged the gates of a long 55-finger mirror.
+
+- In power-down xrc is cut and ctat_r is held at vdd with ctat_gate, so that
+  xcm starts near its running charge.
+- The loop's tail is two xmn1 fingers (0.46 uA). Three fingers gave 12 %
+  undershoot in a small step and were not taken.
+- xnd and xmo7 are 1u long instead of 2u. Doubling the summing current
+  instead did not help (+0.003 us).
+
+The margin is now 0.017 us at ss_bcs and 0.12 us or more at the other
+corners (CI run of commit c97ea39).
