@@ -521,7 +521,8 @@ two offset parts widen or narrow one replica finger by 0.75 um, about 3 mV at
 the squarer either way, and are trimmed at 27 C.
 
 The crossings record (doc/records/crossings.rst, `make crossings` on commit
-ea04dfd, whose circuit is that of c97ea39) runs each block's bench at eleven
+ea04dfd, whose circuit is that of c97ea39) runs each block's bench, on the
+schematic, at eleven
 crossings and judges the overdrive at 21 points, seven sets of process,
 passives and supply at -40, 27 and 85 C. The overdrive lies within 154.3 to
 175.8 mV and within -2.45 to +2.61 % of its set's 27 C value, and every block

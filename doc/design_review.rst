@@ -510,7 +510,8 @@ mismatch.
        sample averages 3.27 %, and 4 samples drift past 4 %.
      - fails
      - Fixed with R4. On the design, 30 seeded samples of the core bench
-       drift by 3.1 % at most, with none past 4 % (scratch runs).
+       drift by 3.1 % at most, with none past 4 % (scratch runs on the
+       schematic).
    * - R6
      - Headroom of the new devices at 1.08 V: 83 mV above the saturation
        voltage at least, on xba2.

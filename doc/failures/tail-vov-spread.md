@@ -73,5 +73,5 @@ current (attempt 5, design). The row vov of signoff/rmsdet_crossings.toml
 and the new row vov_drift, the overdrive against its 27 C value, are met at
 the three crossing corners, and the crossings record judges both at the 21
 points. With the kit's MOS mismatch sections, 30 seeded samples of the core
-bench drifted by 3.1 % at most (scratch runs, mismatch of the bias, core and
+bench drifted by 3.1 % at most (scratch runs on the schematic, mismatch of the bias, core and
 common-mode sense; resistor and bipolar mismatch not included).
