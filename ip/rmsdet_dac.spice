@@ -15,20 +15,40 @@
 * injection node by half the total and left its bit sources 88 mV of
 * headroom at 1.08 V for a part trimmed to code 210
 * (doc/failures/dac-leg-compliance.md).
-* Unit 0.3u/16u (4.8 um2) sits near gm/I = 10, for about 1 % one sigma a unit
-* and 0.24 LSB one sigma at the MSB transition. Bit k is 2^k unit fingers.
+* The extraction gives one device a finger, so 511 unit fingers would double
+* every detector run. Bits 4 to 8 are pieces of 16 units, 3.6u/12u each, and
+* bits 0 to 3 come from a sub-DAC that one more piece feeds through an NMOS
+* mirror. The sources and mirrors are 73 fingers, where unit fingers took 639.
+* Every finger of one mirror has the same width, because a 0.3u finger
+* carries 18 to 60 % more current per W/L than a 4.8u one
+* (doc/failures/dac-pieces.md).
 
 * ------------------------------------------------------------------------------
 * Reference diode
 * ------------------------------------------------------------------------------
-* The diode has the W/L of 512 units at a quarter of their length, so it takes
-* the 17.5 uA of the bias block with a sixteenth of their gate area. Its
-* mismatch is common to every bit and trims out, and the 4u to 16u length
-* ratio moves the mirror by under 0.3 % over corners and temperature. The gate
-* then holds 511 units and a 154 um2 diode, and one bit settles within 2 %
-* before the wake hold ends at every corner.
-XDD     idac    idac    vdd     vdd  sg13_lv_pmos w=38.4u  l=4u   ng=128
+* The diode has the W/L of 32 pieces at a quarter of their length. The
+* pieces are 3.6u/12u rather than 4.8u/16u, because the wide fingers need
+* more Vsg than the 0.3u units they replace and the gate, held at vdd in
+* power-down, then slews further at wake. The piece's 43 um2 gives about
+* 0.3 % one sigma, 0.3 LSB at the MSB transition.
+XDD     idac    idac    vdd     vdd  sg13_lv_pmos w=28.8u  l=3u   ng=8
 XDOFF   idac    en_on   vdd     vdd  sg13_lv_pmos w=1u    l=0.13u ng=1   ; holds the sources off in power-down
+
+* ------------------------------------------------------------------------------
+* Sub-DAC
+* ------------------------------------------------------------------------------
+* XBF is one piece, 16 units, mirrored 1:1 into the sub-diode of 16 fingers
+* of the sub-units' own size. The sub-units are 0.3u/6u, so that the sub
+* gate, which only starts to slew once the feed is up, settles 0.08 us
+* before the wake hold falls with ss devices at -40 C. The NMOS pair is long
+* and narrow for strong inversion, because the output's Vds is vdd - Vsg and
+* the diode's is Vgs; XNM is 1.2 % longer to centre the difference over
+* the corners, within 0.3 LSB at every carry into bit 4 and above.
+XBF     feed    idac    vdd     vdd  sg13_lv_pmos w=3.6u   l=12u  ng=1
+XNF     feed    feed    vss     vss  sg13_lv_nmos w=0.3u   l=16u  ng=1
+XNM     sub     feed    vss     vss  sg13_lv_nmos w=0.3u   l=16.2u ng=1
+XSD     sub     sub     vdd     vdd  sg13_lv_pmos w=4.8u   l=6u   ng=16
+XSOFF   sub     en_on   vdd     vdd  sg13_lv_pmos w=1u    l=0.13u ng=1   ; holds the sub-units off in power-down
 
 * ------------------------------------------------------------------------------
 * Bits
@@ -36,31 +56,31 @@ XDOFF   idac    en_on   vdd     vdd  sg13_lv_pmos w=1u    l=0.13u ng=1   ; holds
 * The upper three switches are widened so that their Vsg, and so the Vds of
 * their sources, stays near that of the lower bits. With 0.5u switches the MSB
 * source lost enough Vds at ss, 1.08 V and -40 C to give -0.52 LSB of DNL.
-XB8      c8      idac    vdd     vdd  sg13_lv_pmos w=76.8u  l=16u  ng=256
+XB8      c8      idac    vdd     vdd  sg13_lv_pmos w=57.6u  l=12u  ng=16
 XSP8     c8      dac_p_n[8] inj_p   vdd  sg13_lv_pmos w=4u    l=0.13u ng=1
 XSN8     c8      dac_n_n[8] inj_n   vdd  sg13_lv_pmos w=4u    l=0.13u ng=1
-XB7      c7      idac    vdd     vdd  sg13_lv_pmos w=38.4u  l=16u  ng=128
+XB7      c7      idac    vdd     vdd  sg13_lv_pmos w=28.8u  l=12u  ng=8
 XSP7     c7      dac_p_n[7] inj_p   vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
 XSN7     c7      dac_n_n[7] inj_n   vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
-XB6      c6      idac    vdd     vdd  sg13_lv_pmos w=19.2u  l=16u  ng=64
+XB6      c6      idac    vdd     vdd  sg13_lv_pmos w=14.4u  l=12u  ng=4
 XSP6     c6      dac_p_n[6] inj_p   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
 XSN6     c6      dac_n_n[6] inj_n   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
-XB5      c5      idac    vdd     vdd  sg13_lv_pmos w=9.6u   l=16u  ng=32
+XB5      c5      idac    vdd     vdd  sg13_lv_pmos w=7.2u   l=12u  ng=2
 XSP5     c5      dac_p_n[5] inj_p   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 XSN5     c5      dac_n_n[5] inj_n   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XB4      c4      idac    vdd     vdd  sg13_lv_pmos w=4.8u   l=16u  ng=16
+XB4      c4      idac    vdd     vdd  sg13_lv_pmos w=3.6u   l=12u  ng=1
 XSP4     c4      dac_p_n[4] inj_p   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 XSN4     c4      dac_n_n[4] inj_n   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XB3      c3      idac    vdd     vdd  sg13_lv_pmos w=2.4u   l=16u  ng=8
+XB3      c3      sub     vdd     vdd  sg13_lv_pmos w=2.4u   l=6u   ng=8
 XSP3     c3      dac_p_n[3] inj_p   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 XSN3     c3      dac_n_n[3] inj_n   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XB2      c2      idac    vdd     vdd  sg13_lv_pmos w=1.2u   l=16u  ng=4
+XB2      c2      sub     vdd     vdd  sg13_lv_pmos w=1.2u   l=6u   ng=4
 XSP2     c2      dac_p_n[2] inj_p   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 XSN2     c2      dac_n_n[2] inj_n   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XB1      c1      idac    vdd     vdd  sg13_lv_pmos w=0.6u   l=16u  ng=2
+XB1      c1      sub     vdd     vdd  sg13_lv_pmos w=0.6u   l=6u   ng=2
 XSP1     c1      dac_p_n[1] inj_p   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 XSN1     c1      dac_n_n[1] inj_n   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XB0      c0      idac    vdd     vdd  sg13_lv_pmos w=0.3u   l=16u  ng=1
+XB0      c0      sub     vdd     vdd  sg13_lv_pmos w=0.3u   l=6u   ng=1
 XSP0     c0      dac_p_n[0] inj_p   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 XSN0     c0      dac_n_n[0] inj_n   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 
