@@ -64,14 +64,20 @@ LAYOUT     := build/layout
 layout:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/rmsdet_core.py $(LAYOUT)/rmsdet_core.gds
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/rmsdet_opamp.py $(LAYOUT)/rmsdet_opamp.gds
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/rmsdet_dac.py $(LAYOUT)/rmsdet_dac.gds
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/rmsdet_cmsense.py $(LAYOUT)/rmsdet_cmsense.gds
 
 kit-rules: layout
 	$(PYTHON_EXE) tools/kit_rules.py $(LAYOUT)/rmsdet_core.gds
 	$(PYTHON_EXE) tools/kit_rules.py $(LAYOUT)/rmsdet_opamp.gds
+	$(PYTHON_EXE) tools/kit_rules.py $(LAYOUT)/rmsdet_dac.gds
+	$(PYTHON_EXE) tools/kit_rules.py $(LAYOUT)/rmsdet_cmsense.gds
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT)/rmsdet_core.gds doc/plots/rmsdet_core_layout.png
 	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT)/rmsdet_opamp.gds doc/plots/rmsdet_opamp_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT)/rmsdet_dac.gds doc/plots/rmsdet_dac_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT)/rmsdet_cmsense.gds doc/plots/rmsdet_cmsense_layout.png
 
 # ------------------------------------------------------------------------------
 # Tests
