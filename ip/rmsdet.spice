@@ -46,16 +46,13 @@ Xdac    vdd vss en_on idac
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
-* The op-amp's input and bias nets are carried by its extraction. The loads
-* left are the routes between the other blocks, before layout: about 0.1 fF/um
-* of Metal2 over the run lengths of the floorplan.
+* The nets of the op-amp, the DAC and the common-mode sense are carried by
+* their extractions. The loads left are the routes between the other blocks,
+* before layout: about 0.1 fF/um of Metal2 over the run lengths of the
+* floorplan.
 Cwire_vs_sig   vs_sig  vss  20f
 Cwire_vs_rep   vs_rep  vss  20f
-Cwire_vcm      vcm     vss  10f
-Cwire_inj_p    inj_p   vss  20f
-Cwire_inj_n    inj_n   vss  20f
 Cwire_icore    icore   vss  15f
-Cwire_idac     idac    vss  15f
 Cwire_vout     vout    vss  10f
 Cwire_vzero    vzero   vss  10f
 

@@ -7,8 +7,8 @@
 + dac_n_n[8] dac_n_n[7] dac_n_n[6] dac_n_n[5] dac_n_n[4] dac_n_n[3] dac_n_n[2] dac_n_n[1] dac_n_n[0]
 + inj_p inj_n
 
-* The unit is 34 nA at typical, entering each leg 30 kOhm from its far end,
-* so one code is 2.1 mV at vout and the range stays above 16 mV at the
+* The unit is 37 nA at typical, entering each leg 30 kOhm from its far end,
+* so one code is about 2.3 mV at vout and the range stays above 16 mV at the
 * squarer at ff and 85 C. The logic turns |2 code - 511| units on, all into
 * one leg, and the rest off, so a leg carries only the current that the code
 * needs. Steering every unit into one leg or the other lifted the vout-side
@@ -17,8 +17,8 @@
 * (doc/failures/dac-leg-compliance.md).
 * The extraction gives one device a finger, so 511 unit fingers would double
 * every detector run. Bits 4 to 8 are pieces of 16 units, 3.6u/12u each, and
-* bits 0 to 3 come from a sub-DAC that one more piece feeds through an NMOS
-* mirror. The sources and mirrors are 73 fingers, where unit fingers took 639.
+* bits 0 to 3 come from a sub-DAC that two more pieces feed through an NMOS
+* mirror. The sources and mirrors are 87 fingers, where unit fingers took 639.
 * Every finger of one mirror has the same width, because a 0.3u finger
 * carries 18 to 60 % more current per W/L than a 4.8u one
 * (doc/failures/dac-pieces.md).
@@ -26,28 +26,29 @@
 * ------------------------------------------------------------------------------
 * Reference diode
 * ------------------------------------------------------------------------------
-* The diode has the W/L of 32 pieces at a quarter of their length. The
-* pieces are 3.6u/12u rather than 4.8u/16u, because the wide fingers need
-* more Vsg than the 0.3u units they replace and the gate, held at vdd in
-* power-down, then slews further at wake. The piece's 43 um2 gives about
-* 0.3 % one sigma, 0.3 LSB at the MSB transition.
-XDD     idac    idac    vdd     vdd  sg13_lv_pmos w=28.8u  l=3u   ng=8
+* Five 3.6u/2u fingers, 94 % of the W/L of 32 pieces. Against a 3u diode the
+* 2u length moves the unit's drift by -0.15 % at -40 C, which keeps the
+* correction within 2 % at ss, bcs passives and 85 C, and raises the unit by
+* 7 %. The pieces are 3.6u/12u rather than 4.8u/16u, because the wide fingers
+* need more Vsg than the 0.3u units they replace and the gate, held at vdd in
+* power-down, then slews further at wake.
+XDD     idac    idac    vdd     vdd  sg13_lv_pmos w=18u    l=2u   ng=5
 XDOFF   idac    en_on   vdd     vdd  sg13_lv_pmos w=1u    l=0.13u ng=1   ; holds the sources off in power-down
 
 * ------------------------------------------------------------------------------
 * Sub-DAC
 * ------------------------------------------------------------------------------
-* XBF is one piece, 16 units, mirrored 1:1 into the sub-diode of 16 fingers
-* of the sub-units' own size. The sub-units are 0.3u/6u, so that the sub
-* gate, which only starts to slew once the feed is up, settles 0.08 us
-* before the wake hold falls with ss devices at -40 C. The NMOS pair is long
-* and narrow for strong inversion, because the output's Vds is vdd - Vsg and
-* the diode's is Vgs; XNM is 1.2 % longer to centre the difference over
-* the corners, within 0.3 LSB at every carry into bit 4 and above.
-XBF     feed    idac    vdd     vdd  sg13_lv_pmos w=3.6u   l=12u  ng=1
-XNF     feed    feed    vss     vss  sg13_lv_nmos w=0.3u   l=16u  ng=1
-XNM     sub     feed    vss     vss  sg13_lv_nmos w=0.3u   l=16.2u ng=1
-XSD     sub     sub     vdd     vdd  sg13_lv_pmos w=4.8u   l=6u   ng=16
+* XBF is two pieces, 32 units, mirrored 1:1 into the sub-diode of 32
+* fingers of the sub-units' own size, so the sub-units take a unit each. The
+* sub gate only starts to slew once the feed is up, so the sub-units are
+* 0.3u/4u and 32 units of current charge it; the sub-DAC then settles with
+* the main pieces at wake. The NMOS pair is long for strong
+* inversion, because the output's Vds is vdd - Vsg and the diode's is Vgs;
+* XNM is 1.2 % longer to centre the difference over the corners.
+XBF     feed    idac    vdd     vdd  sg13_lv_pmos w=7.2u   l=12u  ng=2
+XNF     feed    feed    vss     vss  sg13_lv_nmos w=0.6u   l=16u  ng=1
+XNM     sub     feed    vss     vss  sg13_lv_nmos w=0.6u   l=16.2u ng=1
+XSD     sub     sub     vdd     vdd  sg13_lv_pmos w=9.6u   l=4u   ng=32
 XSOFF   sub     en_on   vdd     vdd  sg13_lv_pmos w=1u    l=0.13u ng=1   ; holds the sub-units off in power-down
 
 * ------------------------------------------------------------------------------
@@ -71,16 +72,16 @@ XSN5     c5      dac_n_n[5] inj_n   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 XB4      c4      idac    vdd     vdd  sg13_lv_pmos w=3.6u   l=12u  ng=1
 XSP4     c4      dac_p_n[4] inj_p   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 XSN4     c4      dac_n_n[4] inj_n   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XB3      c3      sub     vdd     vdd  sg13_lv_pmos w=2.4u   l=6u   ng=8
+XB3      c3      sub     vdd     vdd  sg13_lv_pmos w=2.4u   l=4u   ng=8
 XSP3     c3      dac_p_n[3] inj_p   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 XSN3     c3      dac_n_n[3] inj_n   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XB2      c2      sub     vdd     vdd  sg13_lv_pmos w=1.2u   l=6u   ng=4
+XB2      c2      sub     vdd     vdd  sg13_lv_pmos w=1.2u   l=4u   ng=4
 XSP2     c2      dac_p_n[2] inj_p   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 XSN2     c2      dac_n_n[2] inj_n   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XB1      c1      sub     vdd     vdd  sg13_lv_pmos w=0.6u   l=6u   ng=2
+XB1      c1      sub     vdd     vdd  sg13_lv_pmos w=0.6u   l=4u   ng=2
 XSP1     c1      dac_p_n[1] inj_p   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 XSN1     c1      dac_n_n[1] inj_n   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XB0      c0      sub     vdd     vdd  sg13_lv_pmos w=0.3u   l=6u   ng=1
+XB0      c0      sub     vdd     vdd  sg13_lv_pmos w=0.3u   l=4u   ng=1
 XSP0     c0      dac_p_n[0] inj_p   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 XSN0     c0      dac_n_n[0] inj_n   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 

@@ -18,10 +18,11 @@ OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/rmsdet_dac.gds"
 SIZE = {
     # name     kind     w        l        ng
     "piece":  ("pmos", "3.6u",  "12u",   1),    # 16 units
-    "diode":  ("pmos", "14.4u", "3u",    4),    # half of XDD
-    "unit":   ("pmos", "0.3u",  "6u",    1),    # sub-diode and sub-unit finger
-    "XNF":    ("nmos", "0.3u",  "16u",   1),
-    "XNM":    ("nmos", "0.3u",  "16.2u", 1),
+    "diode3": ("pmos", "10.8u", "2u",    3),    # XDD, lower part
+    "diode2": ("pmos", "7.2u",  "2u",    2),    # XDD, upper part
+    "unit":   ("pmos", "0.3u",  "4u",    1),    # sub-diode and sub-unit finger
+    "XNF":    ("nmos", "0.6u",  "16u",   1),
+    "XNM":    ("nmos", "0.6u",  "16.2u", 1),
     "XDOFF":  ("pmos", "1u",    "0.13u", 1),
     "XSOFF":  ("pmos", "1u",    "0.13u", 1),
     "XSP8":   ("pmos", "4u",    "0.13u", 1),
@@ -54,12 +55,13 @@ def activ(name):
 # Main array
 # ------------------------------------------------------------------------------
 # Five rows of pieces, each bit point-symmetric about b4 in the middle. D is
-# half of the diode XDD, F the feed piece XBF and x a dummy that mirrors F.
+# part of the diode XDD, three fingers below and two above, and F one of the
+# two feed pieces of XBF.
 # Every row ends in a dummy piece. The source and drain buses run on Metal2
 # over the pieces, the gate bus above each row.
 MAP = """
     7 8 6 D 8 7 8
-    8 8 8 x 7 8 6
+    8 8 8 F 7 8 6
     8 7 5 4 5 7 8
     6 8 7 F 8 8 8
     8 7 8 D 6 8 7
@@ -73,7 +75,8 @@ GATE_TRACK = 4.2
 DRAIN      = {"F": "feed", **{str(bit): f"c{bit}" for bit in range(4, 9)}}
 
 grid = [line.split() for line in MAP.strip().splitlines()][::-1]
-piece_w, diode_w = activ("piece").width(), activ("diode").width()
+piece_w = activ("piece").width()
+diode_w = max(activ("diode3").width(), activ("diode2").width(), piece_w)
 centre = len(grid[0]) // 2 + 1
 column_x, x = [], ARRAY_X
 for index in range(len(grid[0]) + 2):
@@ -93,11 +96,15 @@ for row, cells in enumerate(grid):
     for index, cell in enumerate(["-"] + cells + ["-"]):
         x = column_x[index]
         if cell == "D":
-            unit = mos("diode", x, y)
+            name = "diode3" if row == 0 else "diode2"
+            unit = mos(name, x + (diode_w - activ(name).width()) / 2, y)
             for strip in unit.strips[0::2]:
                 tracks["vdd"].via(strip)
-            for strip in unit.strips[1::2]:
+            drains = unit.strips[1::2]
+            for strip in drains:
                 rect(METAL1, strip - 0.08, unit.top - 0.1, strip + 0.08, unit.top + 0.4)
+            # With three fingers the last drain lies beyond the gate head
+            rect(METAL1, drains[0] - 0.08, unit.top + 0.35, drains[-1] + 0.08, unit.top + 0.61)
             unit.gate_to(gate)
             continue
 
@@ -118,22 +125,26 @@ TIE_LOW, TIE_HIGH = ARRAY_Y - 1.2, array_top + 1.2
 # ------------------------------------------------------------------------------
 # Sub-array
 # ------------------------------------------------------------------------------
-# Sixteen sub-diode fingers (D) and fifteen sub-units in one row, mirrored
+# Thirty-two sub-diode fingers (D) and fifteen sub-units in one row, mirrored
 # about b0. The fingers stand on end, sources down on a vdd bar and drains up
 # to buses above. One poly plate joins the gates.
-SUB_ORDER = "-D3D2D3D1D3D2D3D0D3D2D3D1D3D2D3D-"
-SUB_X     = 38.5
+SUB_HALF  = "DD3DD2DD3DD1DD3DD2DD3DD"
+SUB_ORDER = "-" + SUB_HALF + "0" + SUB_HALF[::-1] + "-"
+SUB_X     = 2.8
 SUB_Y     = 2.85
 SUB_PITCH = 0.9
 SUB_TIE   = SUB_Y - 0.95
+SUB_RAIL  = 9.85    # drain buses, clear of the power-down switches' gate bus
 SUB_NET   = {"D": "sub", **{str(bit): f"c{bit}" for bit in range(4)}}
 
 kind, w, l, ng = SIZE["unit"]
 unit_cell = dac.pcell(kind, w=w, l=l, ng=str(ng))
 unit_activ = activ("unit")
 sub_top = SUB_Y + unit_activ.width()
-sub_middle = SUB_Y + unit_activ.width() / 2
-sub_rails = {net: rail(net, sub_top + 0.7 + 0.8 * index) for index, net in enumerate(("sub", "c3", "c2", "c1", "c0"))}
+sub_middle = SUB_Y + 3.34   # gate bus, above the power-down switches' vdd bus
+# A vdd bus between sub and the bit drains keeps the drains' step at the end
+# of the wake hold off the sub gate.
+sub_rails = {net: rail(net, SUB_RAIL + 0.75 * index) for index, net in enumerate(("sub", "vdd", "c3", "c2", "c1", "c0"))}
 sub_gate = rail("sub", sub_middle)
 
 # Fingers turned a quarter, source strip at the bottom
@@ -149,6 +160,7 @@ for x in inner[:-1]:
     sub_gate.via(x + 0.6)
 
 # Drains up to their buses
+sub_rails["vdd"].left = fingers[0]
 for x, role in zip(inner, SUB_ORDER[1:-1]):
     net = SUB_NET[role]
     rect(METAL1, x + 0.05, sub_top - 0.23, x + 0.25, sub_rails[net].y)
@@ -170,9 +182,10 @@ rect(METAL1, left - 0.5, SUB_TIE, right + 0.8, SUB_Y + 0.23)
 # ------------------------------------------------------------------------------
 # NMOS mirror
 # ------------------------------------------------------------------------------
-# XNF and XNM side by side outside the well, their sources together in the
-# middle and dropped to the ring.
-NMOS_X, NMOS_Y = 2.0, 2.0
+# XNF and XNM side by side outside the well, between the sub-array and the
+# power-down switches, so that feed and sub run short to the channel. Their
+# sources sit together in the middle and drop to the ring.
+NMOS_X, NMOS_Y = 52.0, 2.0
 
 diode_n = mos("XNF", NMOS_X, NMOS_Y, mirror=True)
 mirror_n = mos("XNM", diode_n.right + 0.72, NMOS_Y)
@@ -259,7 +272,8 @@ dac.tap(COLUMN_TIE, SUB_TIE, COLUMN_TIE + 0.5, TIE_HIGH, False)
 rect(METAL1, ARRAY_X - 0.6, TIE_LOW, ARRAY_X + 0.2, TIE_HIGH + 0.5)
 
 rect(NWELL, ARRAY_X - 1.2, TIE_LOW - 0.6, COLUMN_TIE + 1.0, TIE_HIGH + 0.8)
-rect(NWELL, SUB_X - 1.2, SUB_TIE - 0.5, COLUMN_TIE + 1.0, TIE_LOW)
+rect(NWELL, SUB_X - 1.2, SUB_TIE - 0.5, right + 2.0, TIE_LOW)
+rect(NWELL, OFF_X - 1.5, SUB_TIE - 0.5, COLUMN_TIE + 1.0, TIE_LOW)
 
 rows.draw_channel()
 dac.ring(*RING)
