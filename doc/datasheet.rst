@@ -438,10 +438,42 @@ the benches probe carry a label. The op-amp covers 16,660 um2, has no DRC
 error, and matches its schematic in LVS (`signoff run
 signoff/rmsdet_opamp.toml`, CI run of commit e39c68b). The kit-rule script
 finds every N+ area outside a well within 9.80 um of a substrate tie, and no
-wide-line spacing error. The detector's rows simulate both drawn blocks from
-their capacitance extraction.
+wide-line spacing error.
 
 .. image:: plots/rmsdet_opamp_layout.png
+
+The offset DAC is drawn by layout/rmsdet_dac.py. Its 31 bit pieces, the two
+feed pieces of the sub-DAC and the five reference diode fingers form one
+array of five rows of 3.6u/12u pieces. Bits 5 to 8 are spread
+point-symmetric about bit 4 at the centre, so a linear gradient moves no
+bit's current, the diode fingers sit in the centre column, and every row
+ends in a dummy piece. The sub-DAC's 32 diode fingers and 15 units stand in
+one row mirrored about bit 0, with a dummy at each end, and each bit's
+switch pair sits beside its riser. The extracted DAC is 119 devices, 12 of
+them shorted dummies. It covers 6,107 um2, has no DRC error, and matches its
+schematic in LVS (`signoff run signoff/rmsdet_dac.toml`, CI run of commit
+b28312c). Its row on the block alone, the step at its own carry from word
+255 to 256, is 0.94 to 1.24 LSB at the three corners, with one sigma of
+0.31 LSB over 30 mismatch samples at tt. The kit-rule script finds every N+
+area outside a well within 2.00 um of a substrate tie, and no wide-line
+spacing error.
+
+.. image:: plots/rmsdet_dac_layout.png
+
+The common-mode sense is drawn by layout/rmsdet_cmsense.py. Each 50 kOhm
+side is six 1u x 32.4u rppd segments in series, interleaved ABBAABBAABBA
+with a shorted dummy at each end, so both sides share one centroid, and the
+20 um MIM capacitor sits over them with its vss plate between. It covers
+965 um2, has no DRC error, and matches its schematic in LVS (`signoff run
+signoff/rmsdet_cmsense.toml`, CI run of commit b28312c). With 200 mV peak
+at 10 MHz through 100 Ohm a side, its extracted vcm stays within 0.006 mV
+of the input's common mode at the three corners, without mismatch. It
+holds no N+ area.
+
+.. image:: plots/rmsdet_cmsense_layout.png
+
+The detector's rows simulate the four drawn blocks from their capacitance
+extraction.
 
 13 Model
 ========

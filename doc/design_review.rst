@@ -417,16 +417,20 @@ the cheaper benches, whose costs are in the sign-off budget record
        and the detector benches, then about 106 of the 116 CPU-minutes
        budgeted, would have taken about 230.
      - serious
-     - Fixed for the benches, and the DAC is not drawn yet. The
-       operating points of one temperature share one ngspice process, tone
-       runs are bounded at 2.5 ns and read from 2.2 to 2.7 us, and the wake
-       benches run only the wakes that their rows read. A tone run of the
-       error bench now costs 11.4 s against 45.1 s, and the whole of .ci/run
-       82.3 CPU-minutes against 285 (CI runs of commits e39c68b and
-       163e525). A drawn block's layout key enters the models configurations
-       only with its measured cost per run.
-     - the CPU time that .ci/run prints; make bench-cost; rmsdet_dac in
-       signoff/pending.
+     - Fixed. The benches were made cheaper first: the operating points of
+       one temperature share one ngspice process, tone runs are bounded at
+       2.5 ns and read from 2.2 to 2.7 us, and the wake benches run only the
+       wakes that their rows read (.ci/run 82.3 CPU-minutes against 285, CI
+       runs of commits e39c68b and 163e525). The DAC is then drawn with
+       pieces of 16 units and a sub-DAC for bits 0 to 3
+       (doc/failures/dac-pieces.md). Extracted, it is 119 devices (107 and
+       12 dummies) where its schematic has 34, and the function bench's
+       tone deck at tt holds 410 MOS devices against 325. That deck (2.7 us
+       at 2.5 ns) took 8.9 s against 7.6 s, the fastest of five runs each on
+       one ngspice thread, with medians of 10.3 s for both on a shared
+       machine (scratch runs of commit b28312c, the DAC's layout key taken
+       out for the schematic).
+     - the CPU time that .ci/run prints.
    * - K3
      - The budget allotted 116 of 120 CPU-minutes and none to the two modes:
        about 7 CPU-minutes for the gear-shift wakes and 10 for the long time
@@ -557,3 +561,102 @@ mismatch.
        which removes the bow of its drift over temperature and lets it tilt
        by about 2.5 % against the network's gain drift
        (doc/failures/tail-vov-spread.md).
+
+7 Review of the drawn DAC
+=========================
+
+The DAC had to be redrawn with fewer devices than its 511 units, which
+changes its circuit, so a reviewer given the specification and the first
+cut worked cases through it in scratch simulations of the DAC on the bias
+block and of the whole detector. That cut had one feed piece, a 0.3u/16u
+NMOS pair, a 16-finger sub-diode, 0.3u/6u sub-units and a 3u reference
+diode. The DNL figures below are in code LSB, two units of the DAC. The
+table gives each finding with what became of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Id
+     - Failing case
+     - Verdict
+     - What became of it
+     - Covered by
+   * - D1
+     - Correction drift at ss_bcs and 85 C: +2.04 % against +1.87 % with
+       the unit DAC and 2 %. The 3.6u/12u piece against a 3.6u/3u diode
+       drifts 0.3 % lower at -40 C and 0.16 % higher at 85 C.
+     - fails
+     - Fixed. Five 3.6u/2u fingers, as proposed, gave +1.90 % but raised
+       the unit by 7 %, and the trim's residual then put error_40mv_flat at
+       0.50 dB at slow and -40 C (CI run of b28312c). The diode is five
+       3.6u/1.875u fingers, the W/L of 32 pieces, and the correction stays
+       within -1.10 to +1.81 % (`signoff sim signoff/rmsdet_crossings.toml
+       front --corner ss_bcs,ff_wcs,fast_hot_low --at temp=-40,85`,
+       scratch run of the final circuit).
+     - correction_drift in signoff/rmsdet_crossings.toml.
+   * - D2
+     - Over 200 mismatch samples the step into bit 8 spreads with one sigma
+       of 0.228 code LSB against 0.115 for the unit DAC, and every carry
+       into bit 4 with 0.179 against 0.032. The 0.3u NMOS pair carries 85 %
+       of the sub-DAC's ratio error. A part whose null falls on a carry can
+       keep 1.9 mV at three sigma, against about 2 mV of trimmed offset.
+     - risk
+     - Fixed as the reviewer proposed. Two feed pieces, a 0.6u NMOS pair and
+       32 sub-diode fingers; the extracted DAC's carry then spreads with
+       0.31 unit (0.16 code LSB) over 30 samples.
+     - dac_carry_spread in signoff/rmsdet_dac.toml, 0.33 unit or less.
+   * - D3
+     - At offset code 263 every piece is off and sits in triode, which loads
+       the DAC gate. The sub-units settle 0.035 us after the hold at ss_bcs
+       and 0.12 to 0.15 us after it at the end of a supply ramp. The row
+       dac_bit_before_hold reads code 0 and cannot see it. The unit DAC was
+       later still.
+     - risk
+     - Still open and listed. With the final circuit, extracted, the later
+       of a main piece and a sub-unit comes 0.061 us after the hold at
+       ss_bcs and 0.009 us after it at fast_hot_low, and 0.12 to 0.19 us
+       before it elsewhere (scratch startup runs at code 263). The error is
+       about 3 % of 15 units and gone within 0.1 us.
+     - dac_small_code_wake in signoff/pending; the startup bench now reads
+       a main piece and a sub-unit.
+   * - D4
+     - Re-wake after 100 to 300 ns of sleep, and power-down current.
+     - fine
+     - Kept. power_down_current at fast moves from 0.6815 to 0.682 uA.
+     - power_down_current.
+   * - D5
+     - Compliance at 1.08 V and -40 C: the worst leg has 0.337 V of
+       headroom, where a piece loses 0.36 % and a sub-unit 0.52 %.
+     - fine
+     - Kept.
+     - offset_neg_200mv and offset_pos_200mv.
+   * - D6
+     - Leakage at ff and 85 C: 27.6 nA into the off leg, as with the unit
+       DAC.
+     - fine
+     - Kept.
+     - dac_carry at fast.
+   * - D7
+     - Noise: the DAC's share is 2 to 23 uV of the 0.70 mV output noise.
+     - fine
+     - Kept.
+     - output_noise.
+   * - D8
+     - The trim's two-code search covers the sub-DAC's ratio error, and the
+       sub-DAC has no second stable state.
+     - fine
+     - Kept.
+     - function and error rows.
+   * - D9
+     - The netlist cited a failure note that did not exist, and its
+       settling and DNL figures held only at code 0 and in unit LSB.
+     - fails
+     - Fixed. doc/failures/dac-pieces.md is written, and the netlist's
+       comments give what the runs show.
+     - none
+   * - D10
+     - The feed pieces and the sub-diode draw 1.1 uA more at tt.
+     - fine
+     - Kept. active_power_budget stays in signoff/pending.
+     - active_power.

@@ -7,8 +7,8 @@
 + dac_n_n[8] dac_n_n[7] dac_n_n[6] dac_n_n[5] dac_n_n[4] dac_n_n[3] dac_n_n[2] dac_n_n[1] dac_n_n[0]
 + inj_p inj_n
 
-* The unit is 37 nA at typical, entering each leg 30 kOhm from its far end,
-* so one code is about 2.3 mV at vout and the range stays above 16 mV at the
+* The unit is 35 nA at typical, entering each leg 30 kOhm from its far end,
+* so one code is about 2.2 mV at vout and the range stays above 16 mV at the
 * squarer at ff and 85 C. The logic turns |2 code - 511| units on, all into
 * one leg, and the rest off, so a leg carries only the current that the code
 * needs. Steering every unit into one leg or the other lifted the vout-side
@@ -26,13 +26,14 @@
 * ------------------------------------------------------------------------------
 * Reference diode
 * ------------------------------------------------------------------------------
-* Five 3.6u/2u fingers, 94 % of the W/L of 32 pieces. Against a 3u diode the
-* 2u length moves the unit's drift by -0.15 % at -40 C, which keeps the
-* correction within 2 % at ss, bcs passives and 85 C, and raises the unit by
-* 7 %. The pieces are 3.6u/12u rather than 4.8u/16u, because the wide fingers
+* Five 3.6u/1.875u fingers, the W/L of 32 pieces. A 3u diode let the unit
+* drift 0.3 % lower at -40 C and 0.16 % higher at 85 C than the unit array
+* did, against the bias block's correction, and the correction then drifted
+* +2.04 % at ss, bcs passives and 85 C; at 1.875u it stays within 1.81 %.
+* The pieces are 3.6u/12u rather than 4.8u/16u, because the wide fingers
 * need more Vsg than the 0.3u units they replace and the gate, held at vdd in
 * power-down, then slews further at wake.
-XDD     idac    idac    vdd     vdd  sg13_lv_pmos w=18u    l=2u   ng=5
+XDD     idac    idac    vdd     vdd  sg13_lv_pmos w=18u    l=1.875u ng=5
 XDOFF   idac    en_on   vdd     vdd  sg13_lv_pmos w=1u    l=0.13u ng=1   ; holds the sources off in power-down
 
 * ------------------------------------------------------------------------------

@@ -18,8 +18,8 @@ OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/rmsdet_dac.gds"
 SIZE = {
     # name     kind     w        l        ng
     "piece":  ("pmos", "3.6u",  "12u",   1),    # 16 units
-    "diode3": ("pmos", "10.8u", "2u",    3),    # XDD, lower part
-    "diode2": ("pmos", "7.2u",  "2u",    2),    # XDD, upper part
+    "diode3": ("pmos", "10.8u", "1.875u", 3),   # XDD, lower part
+    "diode2": ("pmos", "7.2u",  "1.875u", 2),   # XDD, upper part
     "unit":   ("pmos", "0.3u",  "4u",    1),    # sub-diode and sub-unit finger
     "XNF":    ("nmos", "0.6u",  "16u",   1),
     "XNM":    ("nmos", "0.6u",  "16.2u", 1),
@@ -97,7 +97,7 @@ for row, cells in enumerate(grid):
         x = column_x[index]
         if cell == "D":
             name = "diode3" if row == 0 else "diode2"
-            unit = mos(name, x + (diode_w - activ(name).width()) / 2, y)
+            unit = mos(name, x + round((diode_w - activ(name).width()) / 2, 2), y)
             for strip in unit.strips[0::2]:
                 tracks["vdd"].via(strip)
             drains = unit.strips[1::2]
@@ -187,11 +187,18 @@ rect(METAL1, left - 0.5, SUB_TIE, right + 0.8, SUB_Y + 0.23)
 # sources sit together in the middle and drop to the ring.
 NMOS_X, NMOS_Y = 52.0, 2.0
 
-diode_n = mos("XNF", NMOS_X, NMOS_Y, mirror=True)
-mirror_n = mos("XNM", diode_n.right + 0.72, NMOS_Y)
-feed = rail("feed", NMOS_Y + 1.0)
-for unit in (diode_n, mirror_n):
-    unit.gate_to(feed)
+
+def facing_pair(left_name, right_name, x, y, gate_net, rise):
+    """Two devices facing each other across their sources, one gate bus above."""
+    left = mos(left_name, x, y, mirror=True)
+    right = mos(right_name, left.right + 0.72, y)
+    gate = rail(gate_net, y + rise)
+    for unit in (left, right):
+        unit.gate_to(gate)
+    return left, right
+
+
+diode_n, mirror_n = facing_pair("XNF", "XNM", NMOS_X, NMOS_Y, "feed", 1.0)
 rect(METAL1, diode_n.strips[0] - 0.08, 0.5, mirror_n.strips[0] + 0.08, NMOS_Y + 0.3)
 rect(METAL1, diode_n.strips[1] - 0.08, NMOS_Y, diode_n.gates[0][0] + 0.4, diode_n.top + 0.61)
 rail("sub", NMOS_Y + 0.15).via(mirror_n.strips[1])
@@ -203,11 +210,7 @@ rail("sub", NMOS_Y + 0.15).via(mirror_n.strips[1])
 # gate bus, which passes below.
 OFF_X, OFF_Y = 112.0, 6.8
 
-hold_main = mos("XDOFF", OFF_X, OFF_Y, mirror=True)
-hold_sub = mos("XSOFF", hold_main.right + 0.72, OFF_Y)
-en_on = rail("en_on", OFF_Y + 2.3)
-for unit in (hold_main, hold_sub):
-    unit.gate_to(en_on)
+hold_main, hold_sub = facing_pair("XDOFF", "XSOFF", OFF_X, OFF_Y, "en_on", 2.3)
 
 source_left, source_right = hold_main.strips[0], hold_sub.strips[0]
 rect(METAL1, source_left - 0.08, OFF_Y - 2.2, source_right + 0.08, OFF_Y + 1.0)

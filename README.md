@@ -31,17 +31,19 @@ inn ──┘                 (tail)                  R2‖C2 ◄─┤ (Miller)
 ```
 
 The blocks are one file each in ip/, and the top level ip/rmsdet.spice holds
-only instances and estimated wire loads between the blocks. The core is also
-drawn (layout/rmsdet_core.py), and every bench simulates its extraction.
+only instances and estimated wire loads between the blocks. The core, the
+op-amp, the offset DAC and the common-mode sense are also drawn, each by a
+short KLayout script in layout/ on the shared module layout/drawing.py, and
+every detector bench simulates their extraction.
 
 | Cell | Contents |
 |---|---|
 | rmsdet_bias | Vgs-over-rppd reference and PTAT loop, each with its own start-up, Veb-over-rppd loop on a pnpMPA, overdrive generator for the squarer tails, mirror tree, DAC current from Veb, PTAT and replica shares |
 | rmsdet_core | signal and replica pairs (10u/2u), matched tails of 42 uA at tt, drain header switch; drawn common-centroid |
-| rmsdet_cmsense | 50 kOhm rppd from each input to the replica gates, cap_cmim to vss |
-| rmsdet_opamp | PMOS-input folded cascode into a PMOS common-source stage, Miller compensation, power-down, wake hold |
+| rmsdet_cmsense | 50 kOhm rppd from each input to the replica gates, six interleaved segments a side, cap_cmim to vss; drawn |
+| rmsdet_opamp | PMOS-input folded cascode into a PMOS common-source stage, Miller compensation, power-down, wake hold; drawn |
 | rmsdet_lpf | rppd ladders with 16 gain taps, 1.5 pF averaging capacitors (tau 0.45 us), ripple section, two vdd/4 dividers, op-amp input switches for the wake |
-| rmsdet_dac | 9-bit binary-weighted PMOS DAC, 34 nA unit, 17.5 uA quarter-length reference diode, |2 ofs - 511| units on, all into the leg of the code's sign |
+| rmsdet_dac | 9-bit binary-weighted PMOS DAC, 35 nA unit, bits 4 to 8 as common-centroid pieces of 16 units, bits 0 to 3 from a sub-DAC mirrored off two more pieces, \|2 ofs - 511\| units on, all into the leg of the code's sign; drawn |
 | rmsdet_ctrl | one-hot tap decoder, sign-magnitude DAC steering gates and enables, SystemVerilog synthesised to sg13g2 cells |
 
 ## 2 Ports
@@ -177,13 +179,15 @@ Pass the tests (trim package and bench measurements):
 
     make test
 
-`make layout` draws the core and the op-amp into build/layout/rmsdet_core.gds
-and build/layout/rmsdet_opamp.gds, and `make kit-rules` measures the kit's
-rules LU.b and the wide-line spacings on both with the project's own script.
-signoff/rmsdet_core.toml and signoff/rmsdet_opamp.toml sign the drawn blocks
-off on their own (DRC, LVS, extraction, and a squarer row for the core and an
-open-loop gain row for the op-amp). `make layout-plot` redraws their views in
-doc/plots.
+`make layout` draws the core, the op-amp, the offset DAC and the common-mode
+sense into build/layout/, and `make kit-rules` measures the kit's rules LU.b
+and the wide-line spacings on each with the project's own script.
+signoff/rmsdet_core.toml, signoff/rmsdet_opamp.toml, signoff/rmsdet_dac.toml
+and signoff/rmsdet_cmsense.toml sign the drawn blocks off on their own (DRC,
+LVS, extraction, and a row on each block alone: the squarer output, the
+op-amp's open-loop gain, the DAC's step at its carry into the top bit with
+its mismatch spread, and the sensed common mode). `make layout-plot` redraws
+their views in doc/plots.
 
 `make model` compiles the Verilog-A model (model/rmsdet.va) into
 build/model/rmsdet.osdi. `make logic` runs the logic's self-checking testbench
