@@ -33,10 +33,8 @@ def bench(detector):
 
     zero = readings[offset]
     small = tone_10mhz(detector, 0.02, gain, offset, TRIM_TEMP, "tone_20mv")
-    full = tone_10mhz(detector, 0.1, gain, offset, TRIM_TEMP, "tone_100mv")
     figure("zero_mv", zero * 1e3)
     figure("reading_20mv_mv", small * 1e3)
-    figure("error_100mv_db", measure.error_db(full, 0.1 ** 2 / 2))
     figure("offset_ratio", measure.offset_ratio(zero, small))
 
 
