@@ -33,7 +33,10 @@ gain drift.
 
 The offset DAC turns only |2 ofs - 511| units on, all into the leg of the
 code's sign, so a leg of the network carries only the current that its code
-needs. Its reference current is a Veb share and a PTAT share less a copy of
+needs. Bits 4 to 8 are pieces of 16 units, and bits 0 to 3 a sub-DAC whose
+own diode two more pieces feed through an NMOS mirror, so the drawn DAC is
+119 devices where 511 unit fingers would have doubled every simulation of
+the detector. Its reference current is a Veb share and a PTAT share less a copy of
 the replica current, so that its correction at the squarer holds within 2 %
 over temperature.
 
@@ -115,13 +118,13 @@ takes 8 to 13 readings.
 5 Electrical characteristics
 ============================
 
-Every figure below is from the CI run of commit c97ea39 (`bash .ci/run` on a
-clean clone with an empty HOME, which runs `signoff run` on
-signoff/rmsdet.toml, signoff/rmsdet_core.toml and signoff/rmsdet_opamp.toml).
-The detector rows simulate the drawn core and the drawn op-amp from their
-capacitance extraction and the other blocks from their schematics with
-estimated wire loads. The error rows are read at -40 and 85 C
-after the 27 C trim.
+Every figure below is from the CI run of commit 0a0e397 (`bash .ci/run` on a
+clean clone with an empty HOME, which runs `signoff run` on every
+configuration in signoff/). The detector rows simulate the four drawn blocks
+(core, op-amp, offset DAC and common-mode sense) from their capacitance
+extraction and the bias block and the network from their schematics with
+estimated wire loads. The error rows are read at -40 and 85 C after the 27 C
+trim.
 
 .. list-table::
    :header-rows: 1
@@ -135,98 +138,98 @@ after the 27 C trim.
    * - Error at 100 mV peak
      - 10 MHz, trimmed, corner temperature
      - +/-2 dB
-     - -0.05 / +0.23 / -0.31 dB
-     - extracted core and op-amp
+     - -0.04 / +0.23 / -0.31 dB
+     - extracted blocks
    * - Error at 40 mV peak
      - 10 MHz, -40 / 85 C
      - +/-2 dB, and +/-0.5 dB (project row)
-     - +0.39, -0.33 / +0.45, -0.24 / +0.42, -0.38 dB
-     - extracted core and op-amp
+     - +0.41, -0.31 / +0.45, -0.24 / +0.45, -0.36 dB
+     - extracted blocks
    * - Error at 89 mV peak
      - 10 MHz, -40 / 85 C
      - +/-2 dB, and +/-0.5 dB (project row)
-     - +0.20, -0.34 / +0.24, -0.27 / +0.27, -0.32 dB
-     - extracted core and op-amp
+     - +0.20, -0.34 / +0.24, -0.27 / +0.28, -0.31 dB
+     - extracted blocks
    * - Error at 200 mV peak
      - 10 MHz, -40 / 85 C
      - +/-2 dB, and +/-0.5 dB (project row)
      - +0.23, -0.35 / +0.27, -0.29 / +0.33, -0.30 dB
-     - extracted core and op-amp
+     - extracted blocks
    * - Two equal tones against one
      - same mean square, 10 MHz
      - +/-0.5 dB
      - +0.007 / +0.020 / -0.001 dB
-     - extracted core and op-amp
+     - extracted blocks
    * - Frequency response
      - 100 MHz against 10 MHz, 100 mV peak
      - +/-1 dB
-     - -0.006 / -0.006 / -0.005 dB
-     - extracted core and op-amp
+     - -0.006 / -0.007 / -0.005 dB
+     - extracted blocks
    * - Ripple at vout
      - 10 MHz, 100 mV peak
      - 0.3 dB (stretch)
      - 0.066 / 0.078 / 0.041 dB
-     - extracted core and op-amp
+     - extracted blocks
    * - Wake to within 0.5 dB
      - 100 mV peak, nominal, two 3 mV offset parts, a 150 ns sleep and a 3-sigma short hold, corner temperature
      - 5 us
-     - 2.37 / 2.48 / 2.43 us
-     - extracted core and op-amp
+     - 2.33 / 2.47 / 2.43 us
+     - extracted blocks
    * - Wake to within 0.5 dB
      - 40 mV peak, nominal, two 3 mV offset parts, a 150 ns sleep and a 3-sigma short hold, -40 / 85 C
      - 5 us
-     - 2.32, 2.67 / 2.62, 2.89 / 1.97, 2.43 us
-     - extracted core and op-amp
+     - 2.22, 2.53 / 2.62, 2.83 / 1.92, 2.49 us
+     - extracted blocks
    * - Wake to within 0.5 dB
      - 200 mV peak, nominal and offset parts, -40 / 85 C
      - 5 us
      - 2.22, 2.58 / 2.47, 2.82 / 1.87, 2.43 us
-     - extracted core and op-amp
+     - extracted blocks
    * - Reference start-up
-     - latest of reference, op-amp bias and DAC MSB, from en
+     - latest of reference, op-amp bias and the DAC's bit currents, from en
      - 1 us
-     - 0.70 / 0.65 / 0.74 us
-     - extracted core and op-amp
+     - 0.57 / 0.53 / 0.61 us
+     - extracted blocks
    * - DAC bit before the wake hold
-     - hold falling less one DAC bit within 2 % of final (project row)
+     - hold falling less the later of a main piece and a sub-unit within 2 % of final, offset code 0 (project row)
      - 0 us or more
-     - 0.12 / 0.19 / 0.17 us
-     - extracted core and op-amp
+     - 0.24 / 0.31 / 0.30 us
+     - extracted blocks
    * - Active power
      - tt, zero input
      - 0.6 mW
-     - 0.285 mW
-     - extracted core and op-amp
+     - 0.287 mW
+     - extracted blocks
    * - Power-down current
      - en low, inputs at vcm
      - 1 uA
-     - 0.016 / 0.0007 / 0.68 uA
-     - extracted core and op-amp
+     - 0.017 / 0.0008 / 0.68 uA
+     - extracted blocks
    * - Amplifier phase margin
      - detector loop, rated load
      - 60 deg
      - 109 / 100 / 134 deg
-     - extracted core and op-amp
+     - extracted blocks
    * - Follower phase margin during the wake hold
      - hold forced high, network and rated load (project row)
      - 60 deg
-     - 82 / 84 / 69 deg
-     - extracted core and op-amp
+     - 82 / 85 / 69 deg
+     - extracted blocks
    * - Trimmed offset over temperature
      - 8 mismatch samples at tt, trimmed at 27 C, read at -40 and 85 C (project row)
      - 0.5
-     - 0.440 (worst)
-     - extracted core and op-amp
+     - 0.642 (worst, pending)
+     - extracted blocks
    * - Trimmed offset
      - 30 mismatch samples, 27 C, zero reading over 20 mV-peak reading
      - 0.5
-     - 0.29 (worst, tt)
-     - extracted core and op-amp
+     - 0.26 (worst, tt)
+     - extracted blocks
    * - Untrimmed offset
      - 30 mismatch samples, squarer output, 3 sigma
      - none
-     - 1.77 mV (tt)
-     - extracted core and op-amp
+     - 2.14 mV (tt)
+     - extracted blocks
    * - Squarer output
      - vs_sig - vs_rep at 100 mV DC, core alone
      - 5 to 11 mV
@@ -240,18 +243,18 @@ after the 27 C trim.
    * - Output noise
      - vout - vzero, 1 Hz to 10 MHz, zero input, nominal codes
      - 1 mV rms
-     - 0.696 / 0.626 / 0.734 mV rms
-     - extracted core, .noise
+     - 0.696 / 0.626 / 0.735 mV rms
+     - extracted blocks, .noise
    * - Model against transistors
      - 100 mV peak, 10 MHz, same codes
      - +/-0.5 dB
      - +0.008 / +0.007 / +0.007 dB
-     - model and extracted core and op-amp
+     - model and extracted blocks
    * - Gain K at gain code 8
      - 27 C, DC levels of the trim
      - 16 to 25 V/V^2
      - 19.76 / 20.60 / 18.95 V/V^2
-     - extracted core and op-amp
+     - extracted blocks
    * - Logic function and reset
      - every gain code, all 512 offset codes, en both ways; 51 reset cases
      - 0 failures, 0 unknown outputs
@@ -263,10 +266,12 @@ after the 27 C trim.
      - 40.30 ns slow, 40.12 ns fast, 0 violations
      - routed logic, extracted parasitics
 
-Every row of this table is met. The rows without a project mark are the
-specification's. The trimmed offset over temperature is met in the eight CI
-samples, but the record of 30 samples at each corner (section 7) has 20 of
-its 180 values over 0.5.
+Every row of this table is met but the trimmed offset over temperature. The
+rows without a project mark are the specification's. The drawn DAC's
+extracted devices draw their own mismatch, so the eight CI samples are other
+parts than before, and two of their 16 values are over 0.5, as 20 of the 180
+values of the record of 30 samples at each corner (section 7) are. Both are
+listed in signoff/pending.
 
 6 Law
 =====
@@ -285,9 +290,9 @@ the DC-fitted compression overshoots toward 200 mV.
 7 Error against amplitude and temperature
 =========================================
 
-The error after the 27 C trim stays within -0.38 to +0.45 dB at every corner,
-amplitude and end of the temperature range (CI run of commit c97ea39,
-extracted core and op-amp), so the project rows error_40mv_flat,
+The error after the 27 C trim stays within -0.36 to +0.45 dB at every corner,
+amplitude and end of the temperature range (CI run of commit 0a0e397,
+extracted blocks), so the project rows error_40mv_flat,
 error_89mv_flat and error_200mv_flat, which hold the error rows' figures to
 +/-0.5 dB, are met. It is positive at -40 C and negative at 85 C, because
 the squarer's output resistance 1/(2 gm), about 2 kOhm at tt against the
@@ -299,8 +304,8 @@ closest to the limits, +0.45 dB at slow and -40 C. Between the ends the error
 moves monotonically. At 0 C it lies within +0.06 to +0.27 dB and at 55 C
 within -0.17 to -0.03 dB at the three corners and amplitudes (error bench,
 `signoff sim signoff/rmsdet.toml error --corner tt,slow,fast --at temp=0,55`
-on commit 1b5de12, whose circuit is that of c97ea39, extracted core and
-op-amp).
+on commit 1b5de12, whose circuit is that of c97ea39 before the DAC and the
+common-mode sense were drawn, extracted core and op-amp).
 
 .. image:: plots/rmsdet_error.png
 
@@ -312,17 +317,23 @@ op-amp, recorded in the mismatch-over-temperature record). The squarer's
 offset now holds over temperature, and the drift left is the op-amp's own
 input offset, about 0.2 mV over the range in the worst sample, 5.8 mV at
 vout through the noise gain (doc/failures/opamp-offset-drift.md). The eight
-samples at tt of CI read 0.440 at most (CI run of commit c97ea39).
+samples at tt of CI read 0.642 at most (CI run of commit 0a0e397), where the
+same seeds gave 0.440 with the DAC's schematic (CI run of c97ea39), because
+the drawn DAC's devices change every sample's draw.
 
 8 Wake
 ======
 
 The op-amp leaves its hold 0.81, 0.84 and 0.91 us after en at tt, slow and
-fast, by which time the offset DAC's bits are within 2 % of their final
-current, 0.12 us or more earlier (startup deck, CI run of commit c97ea39,
-extracted core and op-amp). With ss devices and bcs passives at 1.08 V and
--40 C the margin is 0.02 us, because the DAC's Veb share waits for its loop
-to settle. The hold timer runs on a copy of the op-amp's
+fast, by which time a main piece and a sub-unit of the offset DAC are within
+2 % of their final current at offset code 0, 0.24 us or more earlier
+(startup deck, CI run of commit 0a0e397, extracted blocks). With ss devices
+and bcs passives at 1.08 V and -40 C the margin is 0.13 us. At offset code
+263 every piece is off and loads the DAC gate in triode, and there the
+sub-DAC settles 0.06 us after the hold at that point and 0.01 us after it at
+fast_hot_low (scratch runs, listed in signoff/pending as
+dac_small_code_wake), an error of about 3 % of 15 units that is gone within
+0.1 us. The hold timer runs on a copy of the op-amp's
 bias, so the hold lengthens at hot corners as the follower slows, and it ends
 21 to 29 % of its length after the follower is within 2 mV of vzero at the
 corners and at -40 and 85 C, against a timer mismatch of 5.4 % at 3 sigma
@@ -379,7 +390,7 @@ The output noise of vout - vzero from 1 Hz to 10 MHz is 0.696 mV rms at tt,
 0.626 mV at slow and 0.734 mV at fast, against 1 mV, a quarter of the
 20 mV-peak reading. The figure comes from .noise of the whole detector at its
 operating point, with zero input, nominal codes and the rated load (noise
-bench, CI run of commit c97ea39, extracted core and op-amp). The detector is not clocked, so .noise
+bench, CI run of commit 0a0e397, extracted blocks). The detector is not clocked, so .noise
 covers it. The rppd resistors make their thermal noise in .noise, which a
 test of one resistor against 4kTR shows.
 
@@ -399,7 +410,7 @@ Ripple section                              154
 Other network parts                         111
 Bias                                        74
 Dividers                                    51
-Offset DAC                                  2
+Offset DAC                                  3
 Flicker, all sources                        465
 White, all sources                          518
 ==========================================  ============
@@ -407,12 +418,12 @@ White, all sources                          518
 11 Power
 ========
 
-The detector draws 0.285 mW at tt from 1.20 V with zero input and offset code
-256 (CI run of commit c97ea39, extracted core and op-amp), of which the
-op-amp's output stage takes 45 uA and the offset DAC's reference diode
-17.5 uA. The DAC's units add 34 nA for each of the |2 ofs - 511| that are on,
-at most 17.4 uA at codes 0 and 511. In power-down the detector draws
-0.016 uA at tt and 0.68 uA at fast, 85 C and 1.32 V.
+The detector draws 0.287 mW at tt from 1.20 V with zero input and offset code
+256 (CI run of commit 0a0e397, extracted blocks), of which the op-amp's output
+stage takes 45 uA, the offset DAC's reference diode 17.5 uA, and the
+sub-DAC's feed and diode 2.2 uA. The DAC's units add 35 nA for each of the
+|2 ofs - 511| that are on, at most 18 uA at codes 0 and 511. In power-down the
+detector draws 0.017 uA at tt and 0.68 uA at fast, 85 C and 1.32 V.
 
 12 Drawn blocks
 ===============
@@ -452,8 +463,8 @@ one row mirrored about bit 0, with a dummy at each end, and each bit's
 switch pair sits beside its riser. The extracted DAC is 119 devices, 12 of
 them shorted dummies. It covers 6,107 um2, has no DRC error, and matches its
 schematic in LVS (`signoff run signoff/rmsdet_dac.toml`, CI run of commit
-b28312c). Its row on the block alone, the step at its own carry from word
-255 to 256, is 0.94 to 1.24 LSB at the three corners, with one sigma of
+0a0e397). Its row on the block alone, the step at its own carry from word
+255 to 256, is 0.92 to 1.22 LSB at the three corners, with one sigma of
 0.31 LSB over 30 mismatch samples at tt. The kit-rule script finds every N+
 area outside a well within 2.00 um of a substrate tie, and no wide-line
 spacing error.
@@ -465,7 +476,7 @@ side is six 1u x 32.4u rppd segments in series, interleaved ABBAABBAABBA
 with a shorted dummy at each end, so both sides share one centroid, and the
 20 um MIM capacitor sits over them with its vss plate between. It covers
 965 um2, has no DRC error, and matches its schematic in LVS (`signoff run
-signoff/rmsdet_cmsense.toml`, CI run of commit b28312c). With 200 mV peak
+signoff/rmsdet_cmsense.toml`, CI run of commit 0a0e397). With 200 mV peak
 at 10 MHz through 100 Ohm a side, its extracted vcm stays within 0.006 mV
 of the input's common mode at the three corners, without mismatch. It
 holds no N+ area.
@@ -494,7 +505,7 @@ the 27 C trim, and compares the two on a 100 mV-peak tone at 10 MHz. The
 model has no temperature or supply dependence of its own and does not model
 the wake from power-down.
 
-The parameters fitted at each corner in the CI run of commit c97ea39 are
+The parameters fitted at each corner in the CI run of commit 0a0e397 are
 listed below. The slow corner is fitted at -40 C and fast at 85 C.
 
 ==============================  ========  ========  ========
@@ -504,11 +515,11 @@ Trimmed codes, gain / offset    8 / 257   7 / 257   10 / 257
 k at gain code 8 (V/V^2)        19.76     20.60     18.95
 K at the trimmed code (V/V^2)   19.62     20.71     18.65
 gain_ratio                      1.0303    1.0302    1.0305
-zero (mV)                       +0.54     +1.19     -0.26
-offset_step (mV a code)         2.096     2.238     1.935
+zero (mV)                       +0.60     +1.18     -0.18
+offset_step (mV a code)         2.118     2.259     1.954
 compression (1/V^2)             0.71      1.14      0.33
 pair_offset (mV)                0.00      0.00      0.00
-tau (us)                        0.681     0.723     0.682
+tau (us)                        0.682     0.724     0.683
 tau2 (us)                       0.026     0.025     0.032
 vzero_ratio                     0.2489    0.2487    0.2491
 Model against transistors (dB)  +0.008    +0.007    +0.007
@@ -526,8 +537,8 @@ bcs passives, 1.08 V, 85 C, vcm 0.75 V), ss_bcs (ss, bcs passives, 1.08 V,
 -40 C, vcm 0.65 V) and ff_wcs (ff, wcs passives, 1.32 V, -40 C, vcm 0.75 V).
 The overdrive, its drift from 27 C, steering, trim range and correction drift
 are read at -40 and 85 C, each at its corner's process, passives and supply.
-The table below gives the CI run of commit c97ea39, with the drawn core and
-op-amp extracted. Every row is met.
+The table below gives the CI run of commit 0a0e397, with the four drawn
+blocks extracted. Every row is met.
 
 ==============================  ==========  ====================  ====================  ====================
 Row                             Limit       fast_hot_low          ss_bcs                ff_wcs
@@ -536,14 +547,14 @@ Error at 100 mV peak (dB)       +/-2        -0.34                 +0.24         
 Gain code at 27 C               2 to 13     9                     10                    7
 Overdrive, -40 / 85 C (mV)      150 to 200  168.8, 160.9          172.6, 164.6          161.5, 157.0
 Overdrive drift, -40 / 85 C     +/-4 %      +2.61, -2.16          +2.19, -2.54          +1.68, -1.17
-Steering, -40 / 85 C (mV)       200 min     238.7, 227.6          244.0, 232.8          228.5, 222.0
-Trim range, -40 / 85 C (mV)     16 min      20.86, 20.78          21.17, 21.49          19.97, 19.70
-Correction drift, -40 / 85 C    +/-2 %      +0.40, -0.04          +0.42, +1.87          +0.29, -1.10
+Steering, -40 / 85 C (mV)       200 min     238.7, 227.6          244.0, 232.7          228.4, 222.0
+Trim range, -40 / 85 C (mV)     16 min      20.98, 20.93          21.26, 21.60          20.21, 19.93
+Correction drift, -40 / 85 C    +/-2 %      +0.35, -0.05          +0.34, +1.83          +0.31, -1.15
 Loop phase margin (deg)         60 min      137                   93                    107
-Start-up (us)                   1 max       0.74                  0.59                  0.65
-DAC bit before hold (us)        0 min       0.12                  0.02                  0.27
-Part 3 mV off, 200 mV (dB)      +/-1        -0.30                 +0.33                 +0.31
-Part 3 mV off the other way     +/-1        -0.33                 +0.26                 +0.25
+Start-up (us)                   1 max       0.61                  0.47                  0.53
+DAC bit before hold (us)        0 min       0.24                  0.13                  0.39
+Part 3 mV off, 200 mV (dB)      +/-1        -0.32                 +0.34                 +0.30
+Part 3 mV off the other way     +/-1        -0.34                 +0.26                 +0.26
 ==============================  ==========  ====================  ====================  ====================
 
 The trim range is the smaller of the two ways from code 256, referred to the

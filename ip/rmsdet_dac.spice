@@ -8,7 +8,7 @@
 + inj_p inj_n
 
 * The unit is 35 nA at typical, entering each leg 30 kOhm from its far end,
-* so one code is about 2.2 mV at vout and the range stays above 16 mV at the
+* so one code is about 2.1 mV at vout and the range stays above 16 mV at the
 * squarer at ff and 85 C. The logic turns |2 code - 511| units on, all into
 * one leg, and the rest off, so a leg carries only the current that the code
 * needs. Steering every unit into one leg or the other lifted the vout-side

@@ -62,16 +62,18 @@ The top cell has the following ports; digital inputs are static CMOS levels.
 
 ## 3 Results
 
-The figures below come from `signoff run` on signoff/rmsdet.toml,
-signoff/rmsdet_core.toml, signoff/rmsdet_opamp.toml and
-signoff/rmsdet_crossings.toml in the CI run of commit c97ea39 on a clean clone
-with an empty HOME (`bash .ci/run`), in which all four configurations signed
-off with SIGNOFF PASS. The detector rows simulate the drawn core
-and the drawn op-amp from their layouts with capacitance extracted, and every
-other block from its schematic with estimated wire loads (signoff labels such
-a row "schematic", because not every block is drawn). The Source column says
-which blocks are extracted. The core_squarer row simulates the extracted core
-alone, and opamp_gain the extracted op-amp alone. The logic
+The figures below come from `signoff run` on the six configurations in
+signoff/ in the CI run of commit 0a0e397 on a clean clone with an empty HOME
+(`bash .ci/run`). rmsdet_core, rmsdet_opamp, rmsdet_dac, rmsdet_cmsense and
+rmsdet_crossings signed off with SIGNOFF PASS, and rmsdet with SIGNOFF OPEN,
+because mismatch_temp_offset is missed and listed in signoff/pending. The
+detector rows simulate the four drawn blocks (core, op-amp, offset DAC and
+common-mode sense) from their layouts with capacitance extracted, and the
+bias block and the network from their schematics with estimated wire loads
+(signoff labels such a row "schematic", because not every block is drawn).
+The Source column says which blocks are extracted. The core_squarer,
+opamp_gain, dac_carry and cmsense_error rows simulate one extracted block
+alone. The logic
 rows simulate the RTL and the synthesised netlist in Icarus and time the
 routed logic. Corners are tt (1.20 V, 27 C, vcm 0.70 V), slow (ss, wcs
 passives, 1.08 V, -40 C, vcm 0.65 V) and fast (ff, bcs passives, 1.32 V,
@@ -80,34 +82,37 @@ passives, 1.08 V, -40 C, vcm 0.65 V) and fast (ff, bcs passives, 1.32 V,
 
 | Row | Source | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| function_tt: 100 mV peak, 10 MHz, trimmed (dB) | extracted core and op-amp | -1 to 1 | -0.05 | | |
-| function (dB) | extracted core and op-amp | -2 to 2 | -0.05 | +0.23 | -0.31 |
-| error_40mv, -40 / 85 C (dB) | extracted core and op-amp | -2 to 2 | +0.39 / -0.33 | +0.45 / -0.24 | +0.42 / -0.38 |
-| error_89mv, -40 / 85 C (dB) | extracted core and op-amp | -2 to 2 | +0.20 / -0.34 | +0.24 / -0.27 | +0.27 / -0.32 |
-| error_200mv, -40 / 85 C (dB) | extracted core and op-amp | -2 to 2 | +0.23 / -0.35 | +0.27 / -0.29 | +0.33 / -0.30 |
-| error_40mv_flat, error_89mv_flat, error_200mv_flat, project rows, same figures (dB) | extracted core and op-amp | -0.5 to 0.5 | met | met | met |
-| two_tone (dB) | extracted core and op-amp | -0.5 to 0.5 | +0.007 | +0.020 | -0.001 |
-| frequency_response, 100 against 10 MHz (dB) | extracted core and op-amp | -1 to 1 | -0.006 | -0.006 | -0.005 |
-| ripple, stretch (dB) | extracted core and op-amp | 0.3 | 0.066 | 0.078 | 0.041 |
-| wake_settling, worst of five parts at 100 mV (us) | extracted core and op-amp | 5 | 2.37 | 2.48 | 2.43 |
-| wake_40mv, project row, -40 / 85 C (us) | extracted core and op-amp | 5 | 2.32 / 2.67 | 2.62 / 2.89 | 1.97 / 2.43 |
-| wake_200mv, project row, -40 / 85 C (us) | extracted core and op-amp | 5 | 2.22 / 2.58 | 2.47 / 2.82 | 1.87 / 2.43 |
-| power_down_current (uA) | extracted core and op-amp | 1 | 0.016 | 0.0007 | 0.68 |
-| active_power (mW) | extracted core and op-amp | 0.6 | 0.285 | | |
-| amplifier_stability, phase margin (deg) | extracted core and op-amp | 60 | 109 | 100 | 134 |
-| amplifier_stability_hold, project row (deg) | extracted core and op-amp | 60 | 82 | 84 | 69 |
-| reference_startup, latest of reference, op-amp bias and DAC MSB (us) | extracted core and op-amp | 1 | 0.70 | 0.65 | 0.74 |
-| dac_bit_before_hold, project row, hold fall less DAC MSB settling (us) | extracted core and op-amp | 0 or more | 0.12 | 0.19 | 0.17 |
-| trimmed_offset, worst of 30 samples | extracted core and op-amp | 0.5 | 0.29 | | |
-| untrimmed_offset, 3 sigma of 30 samples, stretch (mV) | extracted core and op-amp | none | -1.77 / +1.74 | | |
-| error_40mv_vcm, project row, worst read at vcm 0.65 and 0.75 V (dB) | extracted core and op-amp | -2 to 2 | +0.07 | +0.45 | -0.38 |
-| mismatch_temp_error, project row, 8 samples at -40 and 85 C (dB) | extracted core and op-amp | -2 to 2 | -0.82 to +0.44 | | |
-| mismatch_temp_offset, project row, 8 samples at -40 and 85 C | extracted core and op-amp | 0.5 | 0.440 | | |
+| function_tt: 100 mV peak, 10 MHz, trimmed (dB) | extracted blocks | -1 to 1 | -0.04 |  |  |
+| function (dB) | extracted blocks | -2 to 2 | -0.04 | +0.23 | -0.31 |
+| error_40mv, -40 / 85 C (dB) | extracted blocks | -2 to 2 | +0.41 / -0.31 | +0.45 / -0.24 | +0.45 / -0.36 |
+| error_89mv, -40 / 85 C (dB) | extracted blocks | -2 to 2 | +0.20 / -0.34 | +0.24 / -0.27 | +0.28 / -0.31 |
+| error_200mv, -40 / 85 C (dB) | extracted blocks | -2 to 2 | +0.23 / -0.35 | +0.27 / -0.29 | +0.33 / -0.30 |
+| error_40mv_flat, error_89mv_flat, error_200mv_flat, project rows, same figures (dB) | extracted blocks | -0.5 to 0.5 | met | met | met |
+| two_tone (dB) | extracted blocks | -0.5 to 0.5 | +0.007 | +0.020 | -0.001 |
+| frequency_response, 100 against 10 MHz (dB) | extracted blocks | -1 to 1 | -0.006 | -0.007 | -0.005 |
+| ripple, stretch (dB) | extracted blocks | 0.3 | 0.066 | 0.078 | 0.041 |
+| wake_settling, worst of five parts at 100 mV (us) | extracted blocks | 5 | 2.33 | 2.47 | 2.43 |
+| wake_40mv, project row, -40 / 85 C (us) | extracted blocks | 5 | 2.22 / 2.53 | 2.62 / 2.83 | 1.92 / 2.49 |
+| wake_200mv, project row, -40 / 85 C (us) | extracted blocks | 5 | 2.22 / 2.58 | 2.47 / 2.82 | 1.87 / 2.43 |
+| power_down_current (uA) | extracted blocks | 1 | 0.017 | 0.0008 | 0.68 |
+| active_power (mW) | extracted blocks | 0.6 | 0.287 |  |  |
+| amplifier_stability, phase margin (deg) | extracted blocks | 60 | 109 | 100 | 134 |
+| amplifier_stability_hold, project row (deg) | extracted blocks | 60 | 82 | 85 | 69 |
+| reference_startup, latest of reference, op-amp bias and the DAC's bit currents (us) | extracted blocks | 1 | 0.57 | 0.53 | 0.61 |
+| dac_bit_before_hold, project row, hold fall less the later of a main piece and a sub-unit settling, offset code 0 (us) | extracted blocks | 0 or more | 0.24 | 0.31 | 0.30 |
+| trimmed_offset, worst of 30 samples | extracted blocks | 0.5 | 0.26 |  |  |
+| untrimmed_offset, 3 sigma of 30 samples, stretch (mV) | extracted blocks | none | 2.14 |  |  |
+| error_40mv_vcm, project row, worst read at vcm 0.65 and 0.75 V (dB) | extracted blocks | -2 to 2 | +0.07 | +0.43 | -0.36 |
+| mismatch_temp_error, project row, 8 samples at -40 and 85 C (dB) | extracted blocks | -2 to 2 | -0.69 to +0.87 |  |  |
+| mismatch_temp_offset, project row, 8 samples at -40 and 85 C | extracted blocks | 0.5 | 0.642 (pending) |  |  |
 | core_squarer, vs_sig - vs_rep at 100 mV DC (mV) | extracted core | 5 to 11 | 7.62 | 9.48 | 6.40 |
 | opamp_gain, open-loop gain in the difference network (dB) | extracted op-amp | 60 or more | 80.9 | 83.1 | 77.7 |
-| output_noise, project row, 1 Hz to 10 MHz (mV rms) | extracted core and op-amp | 1 | 0.696 | 0.626 | 0.734 |
-| model_agreement, 100 mV peak, 10 MHz (dB) | model against extracted core and op-amp | -0.5 to 0.5 | +0.008 | +0.007 | +0.007 |
-| model_k, project row, K at gain code 8 (V/V^2) | extracted core and op-amp | 16 to 25 | 19.76 | 20.60 | 18.95 |
+| dac_carry, step from word 255 to 256 (LSB) | extracted DAC | 0.5 to 1.5 | 0.92 | 1.22 | 0.99 |
+| dac_carry_spread, one sigma of 30 samples (LSB) | extracted DAC | 0.33 | 0.31 |  |  |
+| cmsense_error, vcm against the input's common mode, 200 mV peak, 10 MHz (mV) | extracted common-mode sense | 0.1 | 0.0056 | 0.0055 | 0.0056 |
+| output_noise, project row, 1 Hz to 10 MHz (mV rms) | extracted blocks | 1 | 0.696 | 0.626 | 0.735 |
+| model_agreement, 100 mV peak, 10 MHz (dB) | model against extracted blocks | -0.5 to 0.5 | +0.008 | +0.007 | +0.007 |
+| model_k, project row, K at gain code 8 (V/V^2) | extracted blocks | 16 to 25 | 19.76 | 20.60 | 18.95 |
 | logic_bench, failures | RTL and netlist | 0 | 0 | | |
 | logic_reset, unknown outputs | RTL and netlist | 0 | 0 | | |
 | logic_slack_slow, logic_slack_fast (ns) | routed logic | 0 or more | 40.30 slow, 40.12 fast | | |
@@ -116,19 +121,20 @@ passives, 1.08 V, -40 C, vcm 0.65 V) and fast (ff, bcs passives, 1.32 V,
 Every error row is met within 0.5 dB at every corner and at -40 and 85 C,
 the worst being +0.45 dB at 40 mV peak, slow and -40 C, so the project rows
 that hold the error to 0.5 dB are met as well. The trim picks gain codes 7
-to 10 and offset code 257 at the three corners. The datasheet (doc/datasheet.rst) gives every figure with
-its condition and source. Both drawn blocks have no DRC error and match their
-schematics in LVS. The project's kit-rule script measures every N+ area
-outside a well within 6.58 um (core) and 9.80 um (op-amp) of a substrate tie
-(LU.b, 20 um) and finds no wide-line spacing error.
+to 10 and offset code 257 at the three corners. The datasheet
+(doc/datasheet.rst) gives every figure with its condition and source. The
+four drawn blocks have no DRC error and match their schematics in LVS. The
+project's kit-rule script measures every N+ area outside a well within
+6.58 um (core), 9.80 um (op-amp) and 2.00 um (DAC) of a substrate tie (LU.b,
+20 um); the common-mode sense has none. It finds no wide-line spacing error.
 
 signoff/rmsdet_crossings.toml runs the detector at three corners that cross
 the specification's ranges: fast_hot_low (ff, bcs passives, 1.08 V, 85 C, vcm
 0.75 V), ss_bcs (ss, bcs passives, 1.08 V, -40 C, vcm 0.65 V) and ff_wcs (ff,
 wcs passives, 1.32 V, -40 C, vcm 0.75 V). Its rows are the project's, and the
 rows of overdrive, overdrive drift, steering, trim range and correction
-drift are read at -40 and 85 C. The table below gives the same CI run, with the drawn core and
-op-amp extracted and the other blocks from their schematics.
+drift are read at -40 and 85 C. The table below gives the same CI run, with
+the four drawn blocks extracted and the others from their schematics.
 
 | Row | Limit | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|
@@ -136,31 +142,33 @@ op-amp extracted and the other blocks from their schematics.
 | gain_code at 27 C | 2 to 13 | 9 | 10 | 7 |
 | vov, -40 / 85 C (mV) | 150 to 200 | 168.8 / 160.9 | 172.6 / 164.6 | 161.5 / 157.0 |
 | vov_drift, project row, -40 / 85 C against 27 C (%) | -4 to 4 | +2.61 / -2.16 | +2.19 / -2.54 | +1.68 / -1.17 |
-| steer, -40 / 85 C (mV) | 200 or more | 238.7 / 227.6 | 244.0 / 232.8 | 228.5 / 222.0 |
-| trim_range at the squarer, -40 / 85 C (mV) | 16 or more | 20.86 / 20.78 | 21.17 / 21.49 | 19.97 / 19.70 |
-| correction_drift, -40 / 85 C (%) | -2 to 2 | +0.40 / -0.04 | +0.42 / +1.87 | +0.29 / -1.10 |
+| steer, -40 / 85 C (mV) | 200 or more | 238.7 / 227.6 | 244.0 / 232.7 | 228.4 / 222.0 |
+| trim_range at the squarer, -40 / 85 C (mV) | 16 or more | 20.98 / 20.93 | 21.26 / 21.60 | 20.21 / 19.93 |
+| correction_drift, -40 / 85 C (%) | -2 to 2 | +0.35 / -0.05 | +0.34 / +1.83 | +0.31 / -1.15 |
 | opamp_margin, detector loop (deg) | 60 or more | 137 | 93 | 107 |
-| startup (us) | 1 | 0.74 | 0.59 | 0.65 |
-| dac_bit_before_hold (us) | 0 or more | 0.12 | 0.02 | 0.27 |
-| offset_neg_200mv, a part about 3 mV off, trimmed at 27 C (dB) | -1 to 1 | -0.30 | +0.33 | +0.31 |
-| offset_pos_200mv, a part about 3 mV off the other way (dB) | -1 to 1 | -0.33 | +0.26 | +0.25 |
+| startup (us) | 1 | 0.61 | 0.47 | 0.53 |
+| dac_bit_before_hold (us) | 0 or more | 0.24 | 0.13 | 0.39 |
+| offset_neg_200mv, a part about 3 mV off, trimmed at 27 C (dB) | -1 to 1 | -0.32 | +0.34 | +0.30 |
+| offset_pos_200mv, a part about 3 mV off the other way (dB) | -1 to 1 | -0.34 | +0.26 | +0.26 |
 
 signoff/pending lists what is still open, with its reasons: the active
 power above the budget of the op-amp's wake change, the offset ratios over
-0.5 in the mismatch-over-temperature record, the blocks not yet drawn (the
-offset DAC and the common-mode sense, whose locked corners are copied) and
-the two modes.
+0.5 in the mismatch-over-temperature record and in two of the 16 values of
+mismatch_temp_offset, the DAC's settling at offset code 263, where every
+piece is off, and the two modes.
 
 Two records outside CI are in doc/records, both made on commit ea04dfd,
-whose circuit is that of c97ea39. The mismatch-over-temperature record (30
-samples at each corner) simulates the drawn core and op-amp from their
-extraction. It keeps every error within -1.62 to +1.26 dB, and 20 of its 180
-offset ratios are over 0.5, up to 1.075 at fast and -40 C, from the op-amp's
-own offset drift. The crossings record runs the block benches on their
-schematics at eleven crossings of the specification's ranges, and the core
-bench at 21 points, seven sets of process, passives and supply at -40, 27
-and 85 C. Every block meets every limit there, and the overdrive lies within
-154.3 to 175.8 mV and within -2.45 to +2.61 % of its set's 27 C value.
+whose circuit is that of c97ea39, before the DAC and the common-mode sense
+were drawn; they have not been made again since. The
+mismatch-over-temperature record (30 samples at each corner) simulates the
+drawn core and op-amp from their extraction. It keeps every error within
+-1.62 to +1.26 dB, and 20 of its 180 offset ratios are over 0.5, up to 1.075
+at fast and -40 C, from the op-amp's own offset drift. The crossings record
+runs the block benches on their schematics at eleven crossings of the
+specification's ranges, and the core bench at 21 points, seven sets of
+process, passives and supply at -40, 27 and 85 C. Every block meets every
+limit there, and the overdrive lies within 154.3 to 175.8 mV and within
+-2.45 to +2.61 % of its set's 27 C value.
 
 ## 4 Set-up
 
@@ -200,12 +208,13 @@ script, runs `signoff run` on each configuration in signoff/ and prints
 signoff/pending. It ends by printing its own CPU time and that of every
 process it waited for, even when a step fails. CI is budgeted at 120
 CPU-minutes, so that a machine with 2 cores finishes it within about an hour.
-The CI run of commit 2fb97a7 took 14.7 minutes on 8 cores with nothing else
-running and 97.3 CPU-minutes, against 82.3 for commit e39c68b. The rise is
-the offset parts bench of the crossings configuration (about 2.2 CPU-minutes)
-and the larger bias block in every detector run. The CI run of commit
-c97ea39, with a mismatch record running beside it, took 105.1 CPU-minutes,
-as a loaded machine's speed varies.
+The CI run of commit 0a0e397 took 20 minutes on 8 cores with nothing else
+running and 114.6 CPU-minutes. The drawn DAC adds 85 devices to every
+detector run (410 MOS devices in a tone deck against 325), and the CI run of
+027fa7a, before the detector configurations named the KLU solver and before
+the mismatch bench dropped its 100 mV tone, took 139.0 CPU-minutes. The CI
+run of 2fb97a7, with the DAC from its schematic, took 97.3 CPU-minutes, and
+the same machine's speed moves the total by about 10 %.
 
 `make bench-cost` signs every configuration off with tools/cpu/ngspice first
 on PATH, which logs the CPU time of each ngspice run, and tools/bench_cost.py
