@@ -267,11 +267,13 @@ trim.
      - routed logic, extracted parasitics
 
 Every row of this table is met but the trimmed offset over temperature. The
-rows without a project mark are the specification's. The drawn DAC's
-extracted devices draw their own mismatch, so the eight CI samples are other
-parts than before, and two of their 16 values are over 0.5, as 20 of the 180
-values of the record of 30 samples at each corner (section 7) are. Both are
-listed in signoff/pending.
+rows without a project mark are the specification's. The drawn blocks'
+extracted devices and the common-mode sense's segments draw their own
+mismatch, so the eight CI samples are other parts than before, and two of
+their 16 values are over 0.5, as 20 of the 180 values of the record of 30
+samples at each corner (section 7) are. With the unit-array DAC in place of
+the new one the same seeds still read 0.56, so the new DAC is not the cause.
+Both are listed in signoff/pending.
 
 6 Law
 =====
@@ -318,8 +320,9 @@ offset now holds over temperature, and the drift left is the op-amp's own
 input offset, about 0.2 mV over the range in the worst sample, 5.8 mV at
 vout through the noise gain (doc/failures/opamp-offset-drift.md). The eight
 samples at tt of CI read 0.642 at most (CI run of commit 0a0e397), where the
-same seeds gave 0.440 with the DAC's schematic (CI run of c97ea39), because
-the drawn DAC's devices change every sample's draw.
+same seeds gave 0.440 before the DAC and the common-mode sense were drawn
+(CI run of c97ea39), because their extracted devices change every sample's
+draw.
 
 8 Wake
 ======

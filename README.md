@@ -209,7 +209,8 @@ signoff/pending. It ends by printing its own CPU time and that of every
 process it waited for, even when a step fails. CI is budgeted at 120
 CPU-minutes, so that a machine with 2 cores finishes it within about an hour.
 The CI run of commit 0a0e397 took 20 minutes on 8 cores with nothing else
-running and 114.6 CPU-minutes. The drawn DAC adds 85 devices to every
+running and 114.6 CPU-minutes, and that of 13c7f60, which runs the same
+simulations, 17 minutes and 108.0 CPU-minutes. The drawn DAC adds 85 devices to every
 detector run (410 MOS devices in a tone deck against 325), and the CI run of
 027fa7a, before the detector configurations named the KLU solver and before
 the mismatch bench dropped its 100 mV tone, took 139.0 CPU-minutes. The CI
