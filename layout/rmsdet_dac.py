@@ -74,12 +74,12 @@ TRACK      = (0.2, 1.0, 1.8, 2.6, 3.4)   # over the diffusion
 GATE_TRACK = 4.2
 DRAIN      = {"F": "feed", **{str(bit): f"c{bit}" for bit in range(4, 9)}}
 
-grid = [line.split() for line in MAP.strip().splitlines()][::-1]
+map_rows = [line.split() for line in MAP.strip().splitlines()][::-1]
 piece_w = activ("piece").width()
 diode_w = max(activ("diode3").width(), activ("diode2").width(), piece_w)
-centre = len(grid[0]) // 2 + 1
+centre = len(map_rows[0]) // 2 + 1
 column_x, x = [], ARRAY_X
-for index in range(len(grid[0]) + 2):
+for index in range(len(map_rows[0]) + 2):
     column_x.append(x)
     x += (diode_w if index == centre else piece_w) + PIECE_GAP
 array_right = x - PIECE_GAP
@@ -87,7 +87,7 @@ array_right = x - PIECE_GAP
 rows = Rows(dac, SIZE, array_right, quiet=QUIET)
 rail = rows.rail
 
-for row, cells in enumerate(grid):
+for row, cells in enumerate(map_rows):
     y = ARRAY_Y + row * ROW_PITCH
     nets = ["vdd"] + sorted({DRAIN[cell] for cell in cells if cell in DRAIN}, reverse=True)
     tracks = {net: rail(net, y + offset) for net, offset in zip(nets, TRACK)}
@@ -111,7 +111,7 @@ for row, cells in enumerate(grid):
         if index == centre:
             x += (diode_w - piece_w) / 2
         unit = mos("piece", x, y)
-        if cell in "-x":
+        if cell == "-":
             unit.dummy(tracks["vdd"])
             continue
         source, drain = unit.strips
@@ -119,7 +119,7 @@ for row, cells in enumerate(grid):
         tracks[DRAIN[cell]].via(drain)
         unit.gate_to(gate)
 
-array_top = ARRAY_Y + (len(grid) - 1) * ROW_PITCH + activ("piece").height()
+array_top = ARRAY_Y + (len(map_rows) - 1) * ROW_PITCH + activ("piece").height()
 TIE_LOW, TIE_HIGH = ARRAY_Y - 1.2, array_top + 1.2
 
 # ------------------------------------------------------------------------------
@@ -167,17 +167,17 @@ for x, role in zip(inner, SUB_ORDER[1:-1]):
     sub_rails[net].via(x + 0.15)
 
 # Dummies, gates on poly tabs outside the row
-left, right = fingers[0], fingers[-1]
-rect(GATPOLY, left - 0.42, sub_middle - 0.3, left, sub_middle + 0.3)
-rect(GATPOLY, right + 0.3, sub_middle - 0.3, right + 0.72, sub_middle + 0.3)
-rect(CONT, left - 0.3, sub_middle - 0.08, left - 0.14, sub_middle + 0.08)
-rect(CONT, right + 0.44, sub_middle - 0.08, right + 0.6, sub_middle + 0.08)
-rect(METAL1, left - 0.5, SUB_Y, left + 0.3, TIE_LOW + 0.5)   # also takes vdd up to the array's tie
-rect(METAL1, right, SUB_Y, right + 0.8, sub_top)
+sub_left, sub_right = fingers[0], fingers[-1]
+rect(GATPOLY, sub_left - 0.42, sub_middle - 0.3, sub_left, sub_middle + 0.3)
+rect(GATPOLY, sub_right + 0.3, sub_middle - 0.3, sub_right + 0.72, sub_middle + 0.3)
+rect(CONT, sub_left - 0.3, sub_middle - 0.08, sub_left - 0.14, sub_middle + 0.08)
+rect(CONT, sub_right + 0.44, sub_middle - 0.08, sub_right + 0.6, sub_middle + 0.08)
+rect(METAL1, sub_left - 0.5, SUB_Y, sub_left + 0.3, TIE_LOW + 0.5)   # also takes vdd up to the array's tie
+rect(METAL1, sub_right, SUB_Y, sub_right + 0.8, sub_top)
 
 # vdd bar on an N+ tie
-dac.tap(left - 0.5, SUB_TIE, right + 0.8, SUB_TIE + 0.5, False)
-rect(METAL1, left - 0.5, SUB_TIE, right + 0.8, SUB_Y + 0.23)
+dac.tap(sub_left - 0.5, SUB_TIE, sub_right + 0.8, SUB_TIE + 0.5, False)
+rect(METAL1, sub_left - 0.5, SUB_TIE, sub_right + 0.8, SUB_Y + 0.23)
 
 # ------------------------------------------------------------------------------
 # NMOS mirror
@@ -275,7 +275,7 @@ dac.tap(COLUMN_TIE, SUB_TIE, COLUMN_TIE + 0.5, TIE_HIGH, False)
 rect(METAL1, ARRAY_X - 0.6, TIE_LOW, ARRAY_X + 0.2, TIE_HIGH + 0.5)
 
 rect(NWELL, ARRAY_X - 1.2, TIE_LOW - 0.6, COLUMN_TIE + 1.0, TIE_HIGH + 0.8)
-rect(NWELL, SUB_X - 1.2, SUB_TIE - 0.5, right + 2.0, TIE_LOW)
+rect(NWELL, SUB_X - 1.2, SUB_TIE - 0.5, sub_right + 2.0, TIE_LOW)
 rect(NWELL, OFF_X - 1.5, SUB_TIE - 0.5, COLUMN_TIE + 1.0, TIE_LOW)
 
 rows.draw_channel()
