@@ -40,13 +40,13 @@ Cvzero_b   vzero_b 0       1p
 Epiece_a   gpiece_a 0      xdut_a.idac    0  1
 Esub_a     gsub_a   0      xdut_a.xdac.sub 0 1
 Xpiece_a   dpiece_a gpiece_a vdd_a vdd_a  sg13_lv_pmos w=3.6u l=12u ng=1
-Xsub_a     dsub_a   gsub_a   vdd_a vdd_a  sg13_lv_pmos w=0.3u l=6u  ng=1
+Xsub_a     dsub_a   gsub_a   vdd_a vdd_a  sg13_lv_pmos w=0.3u l=4u  ng=1
 Vpiece_a   dpiece_a 0      DC 0.4
 Vsub_a     dsub_a   0      DC 0.4
 Epiece_b   gpiece_b 0      xdut_b.idac    0  1
 Esub_b     gsub_b   0      xdut_b.xdac.sub 0 1
 Xpiece_b   dpiece_b gpiece_b vdd_b vdd_b  sg13_lv_pmos w=3.6u l=12u ng=1
-Xsub_b     dsub_b   gsub_b   vdd_b vdd_b  sg13_lv_pmos w=0.3u l=6u  ng=1
+Xsub_b     dsub_b   gsub_b   vdd_b vdd_b  sg13_lv_pmos w=0.3u l=4u  ng=1
 Vpiece_b   dpiece_b 0      DC 0.4
 Vsub_b     dsub_b   0      DC 0.4
 

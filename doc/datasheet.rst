@@ -329,13 +329,13 @@ draw.
 
 The op-amp leaves its hold 0.81, 0.84 and 0.91 us after en at tt, slow and
 fast, by which time a main piece and a sub-unit of the offset DAC are within
-2 % of their final current at offset code 0, 0.24 us or more earlier
-(startup deck, CI run of commit 0a0e397, extracted blocks). With ss devices
+2 % of their final current at offset code 0, 0.25 us or more earlier
+(startup deck, CI run of commit FINAL, extracted blocks). With ss devices
 and bcs passives at 1.08 V and -40 C the margin is 0.13 us. At offset code
 263 every piece is off and loads the DAC gate in triode, and there the
-sub-DAC settles 0.06 us after the hold at that point and 0.01 us after it at
-fast_hot_low (scratch runs, listed in signoff/pending as
-dac_small_code_wake), an error of about 3 % of 15 units that is gone within
+sub-DAC settles 0.05 us after the hold at that point, with 0.009 to 0.18 us
+of margin at the other corners (scratch runs, listed in signoff/pending as
+dac_small_code_wake), an error of a few % of 15 units that is gone within
 0.1 us. The hold timer runs on a copy of the op-amp's
 bias, so the hold lengthens at hot corners as the follower slows, and it ends
 21 to 29 % of its length after the follower is within 2 mV of vzero at the

@@ -614,10 +614,11 @@ table gives each finding with what became of it.
        later still.
      - risk
      - Still open and listed. With the final circuit, extracted, the later
-       of a main piece and a sub-unit comes 0.061 us after the hold at
-       ss_bcs and 0.009 us after it at fast_hot_low, and 0.12 to 0.19 us
-       before it elsewhere (scratch startup runs at code 263). The error is
-       about 3 % of 15 units and gone within 0.1 us.
+       of a main piece and a sub-unit comes 0.049 us after the hold at
+       ss_bcs, and 0.009 to 0.18 us before it at the other five corners
+       (scratch startup runs at code 263 on 3c87545, with the sub-unit probe
+       at the sub-units' 4u length). The error is a few % of 15 units and
+       gone within 0.1 us.
      - dac_small_code_wake in signoff/pending; the startup bench now reads
        a main piece and a sub-unit.
    * - D4

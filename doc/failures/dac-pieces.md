@@ -69,6 +69,6 @@ reads higher than an extraction). The one-feed sub-DAC gave 0.41 to 0.44
 LSB extracted; its 0.3u NMOS pair carried most of the difference.
 
 At offset code 263 every piece is off and sits in triode with its drain at
-vdd, which loads the DAC gate most. There the sub-DAC settles 0.06 us after
+vdd, which loads the DAC gate most. There the sub-DAC settles 0.05 us after
 the hold at ss_bcs (design review D3), where the unit array took 0.22 us.
 It is listed in signoff/pending as dac_small_code_wake.
