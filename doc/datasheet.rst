@@ -118,7 +118,7 @@ takes 8 to 13 readings.
 5 Electrical characteristics
 ============================
 
-Every figure below is from the CI run of commit 0a0e397 (`bash .ci/run` on a
+Every figure below is from the CI run of commit 67fa6c2 (`bash .ci/run` on a
 clean clone with an empty HOME, which runs `signoff run` on every
 configuration in signoff/). The detector rows simulate the four drawn blocks
 (core, op-amp, offset DAC and common-mode sense) from their capacitance
@@ -188,12 +188,12 @@ trim.
    * - Reference start-up
      - latest of reference, op-amp bias and the DAC's bit currents, from en
      - 1 us
-     - 0.57 / 0.53 / 0.61 us
+     - 0.56 / 0.53 / 0.61 us
      - extracted blocks
    * - DAC bit before the wake hold
      - hold falling less the later of a main piece and a sub-unit within 2 % of final, offset code 0 (project row)
      - 0 us or more
-     - 0.24 / 0.31 / 0.30 us
+     - 0.25 / 0.31 / 0.30 us
      - extracted blocks
    * - Active power
      - tt, zero input
@@ -293,7 +293,7 @@ the DC-fitted compression overshoots toward 200 mV.
 =========================================
 
 The error after the 27 C trim stays within -0.36 to +0.45 dB at every corner,
-amplitude and end of the temperature range (CI run of commit 0a0e397,
+amplitude and end of the temperature range (CI run of commit 67fa6c2,
 extracted blocks), so the project rows error_40mv_flat,
 error_89mv_flat and error_200mv_flat, which hold the error rows' figures to
 +/-0.5 dB, are met. It is positive at -40 C and negative at 85 C, because
@@ -319,7 +319,7 @@ op-amp, recorded in the mismatch-over-temperature record). The squarer's
 offset now holds over temperature, and the drift left is the op-amp's own
 input offset, about 0.2 mV over the range in the worst sample, 5.8 mV at
 vout through the noise gain (doc/failures/opamp-offset-drift.md). The eight
-samples at tt of CI read 0.642 at most (CI run of commit 0a0e397), where the
+samples at tt of CI read 0.642 at most (CI run of commit 67fa6c2), where the
 same seeds gave 0.440 before the DAC and the common-mode sense were drawn
 (CI run of c97ea39), because their extracted devices change every sample's
 draw.
@@ -330,7 +330,7 @@ draw.
 The op-amp leaves its hold 0.81, 0.84 and 0.91 us after en at tt, slow and
 fast, by which time a main piece and a sub-unit of the offset DAC are within
 2 % of their final current at offset code 0, 0.25 us or more earlier
-(startup deck, CI run of commit FINAL, extracted blocks). With ss devices
+(startup deck, CI run of commit 67fa6c2, extracted blocks). With ss devices
 and bcs passives at 1.08 V and -40 C the margin is 0.13 us. At offset code
 263 every piece is off and loads the DAC gate in triode, and there the
 sub-DAC settles 0.05 us after the hold at that point, with 0.009 to 0.18 us
@@ -393,7 +393,7 @@ The output noise of vout - vzero from 1 Hz to 10 MHz is 0.696 mV rms at tt,
 0.626 mV at slow and 0.734 mV at fast, against 1 mV, a quarter of the
 20 mV-peak reading. The figure comes from .noise of the whole detector at its
 operating point, with zero input, nominal codes and the rated load (noise
-bench, CI run of commit 0a0e397, extracted blocks). The detector is not clocked, so .noise
+bench, CI run of commit 67fa6c2, extracted blocks). The detector is not clocked, so .noise
 covers it. The rppd resistors make their thermal noise in .noise, which a
 test of one resistor against 4kTR shows.
 
@@ -422,7 +422,7 @@ White, all sources                          518
 ========
 
 The detector draws 0.287 mW at tt from 1.20 V with zero input and offset code
-256 (CI run of commit 0a0e397, extracted blocks), of which the op-amp's output
+256 (CI run of commit 67fa6c2, extracted blocks), of which the op-amp's output
 stage takes 45 uA, the offset DAC's reference diode 17.5 uA, and the
 sub-DAC's feed and diode 2.2 uA. The DAC's units add 35 nA for each of the
 |2 ofs - 511| that are on, at most 18 uA at codes 0 and 511. In power-down the
@@ -466,7 +466,7 @@ one row mirrored about bit 0, with a dummy at each end, and each bit's
 switch pair sits beside its riser. The extracted DAC is 119 devices, 12 of
 them shorted dummies. It covers 6,107 um2, has no DRC error, and matches its
 schematic in LVS (`signoff run signoff/rmsdet_dac.toml`, CI run of commit
-0a0e397). Its row on the block alone, the step at its own carry from word
+67fa6c2). Its row on the block alone, the step at its own carry from word
 255 to 256, is 0.92 to 1.22 LSB at the three corners, with one sigma of
 0.31 LSB over 30 mismatch samples at tt. The kit-rule script finds every N+
 area outside a well within 2.00 um of a substrate tie, and no wide-line
@@ -479,7 +479,7 @@ side is six 1u x 32.4u rppd segments in series, interleaved ABBAABBAABBA
 with a shorted dummy at each end, so both sides share one centroid, and the
 20 um MIM capacitor sits over them with its vss plate between. It covers
 965 um2, has no DRC error, and matches its schematic in LVS (`signoff run
-signoff/rmsdet_cmsense.toml`, CI run of commit 0a0e397). With 200 mV peak
+signoff/rmsdet_cmsense.toml`, CI run of commit 67fa6c2). With 200 mV peak
 at 10 MHz through 100 Ohm a side, its extracted vcm stays within 0.006 mV
 of the input's common mode at the three corners, without mismatch. It
 holds no N+ area.
@@ -508,7 +508,7 @@ the 27 C trim, and compares the two on a 100 mV-peak tone at 10 MHz. The
 model has no temperature or supply dependence of its own and does not model
 the wake from power-down.
 
-The parameters fitted at each corner in the CI run of commit 0a0e397 are
+The parameters fitted at each corner in the CI run of commit 67fa6c2 are
 listed below. The slow corner is fitted at -40 C and fast at 85 C.
 
 ==============================  ========  ========  ========
@@ -540,7 +540,7 @@ bcs passives, 1.08 V, 85 C, vcm 0.75 V), ss_bcs (ss, bcs passives, 1.08 V,
 -40 C, vcm 0.65 V) and ff_wcs (ff, wcs passives, 1.32 V, -40 C, vcm 0.75 V).
 The overdrive, its drift from 27 C, steering, trim range and correction drift
 are read at -40 and 85 C, each at its corner's process, passives and supply.
-The table below gives the CI run of commit 0a0e397, with the four drawn
+The table below gives the CI run of commit 67fa6c2, with the four drawn
 blocks extracted. Every row is met.
 
 ==============================  ==========  ====================  ====================  ====================

@@ -63,7 +63,7 @@ The top cell has the following ports; digital inputs are static CMOS levels.
 ## 3 Results
 
 The figures below come from `signoff run` on the six configurations in
-signoff/ in the CI run of commit 0a0e397 on a clean clone with an empty HOME
+signoff/ in the CI run of commit 67fa6c2 on a clean clone with an empty HOME
 (`bash .ci/run`). rmsdet_core, rmsdet_opamp, rmsdet_dac, rmsdet_cmsense and
 rmsdet_crossings signed off with SIGNOFF PASS, and rmsdet with SIGNOFF OPEN,
 because mismatch_temp_offset is missed and listed in signoff/pending. The
@@ -98,8 +98,8 @@ passives, 1.08 V, -40 C, vcm 0.65 V) and fast (ff, bcs passives, 1.32 V,
 | active_power (mW) | extracted blocks | 0.6 | 0.287 |  |  |
 | amplifier_stability, phase margin (deg) | extracted blocks | 60 | 109 | 100 | 134 |
 | amplifier_stability_hold, project row (deg) | extracted blocks | 60 | 82 | 85 | 69 |
-| reference_startup, latest of reference, op-amp bias and the DAC's bit currents (us) | extracted blocks | 1 | 0.57 | 0.53 | 0.61 |
-| dac_bit_before_hold, project row, hold fall less the later of a main piece and a sub-unit settling, offset code 0 (us) | extracted blocks | 0 or more | 0.24 | 0.31 | 0.30 |
+| reference_startup, latest of reference, op-amp bias and the DAC's bit currents (us) | extracted blocks | 1 | 0.56 | 0.53 | 0.61 |
+| dac_bit_before_hold, project row, hold fall less the later of a main piece and a sub-unit settling, offset code 0 (us) | extracted blocks | 0 or more | 0.25 | 0.31 | 0.30 |
 | trimmed_offset, worst of 30 samples | extracted blocks | 0.5 | 0.26 |  |  |
 | untrimmed_offset, 3 sigma of 30 samples, stretch (mV) | extracted blocks | none | 2.14 |  |  |
 | error_40mv_vcm, project row, worst read at vcm 0.65 and 0.75 V (dB) | extracted blocks | -2 to 2 | +0.07 | +0.43 | -0.36 |
@@ -208,9 +208,9 @@ script, runs `signoff run` on each configuration in signoff/ and prints
 signoff/pending. It ends by printing its own CPU time and that of every
 process it waited for, even when a step fails. CI is budgeted at 120
 CPU-minutes, so that a machine with 2 cores finishes it within about an hour.
-The CI run of commit 0a0e397 took 20 minutes on 8 cores with nothing else
-running and 114.6 CPU-minutes, and that of 13c7f60, which runs the same
-simulations, 17 minutes and 108.0 CPU-minutes. The drawn DAC adds 85 devices to every
+The CI run of commit 67fa6c2 took 19 minutes on 8 cores with nothing else
+running and 110.8 CPU-minutes. The CI runs of 0a0e397, 13c7f60 and 3c87545,
+which ran the same simulations, took 114.6, 108.0 and 117.7 CPU-minutes. The drawn DAC adds 85 devices to every
 detector run (410 MOS devices in a tone deck against 325), and the CI run of
 027fa7a, before the detector configurations named the KLU solver and before
 the mismatch bench dropped its 100 mV tone, took 139.0 CPU-minutes. The CI
