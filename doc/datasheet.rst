@@ -16,9 +16,12 @@ source node (vs_sig). A replica pair on a matched tail, with its gates at the
 sensed input common mode, gives the same node at zero input (vs_rep), so
 common mode, tail current and threshold cancel between the two. A resistive
 difference amplifier on a two-stage Miller op-amp amplifies vs_sig - vs_rep
-by about 26 and averages it with a 0.45 us time constant. A binary-weighted
-current DAC nulls the offset, and a 4-bit rppd tap sets the gain. The reading
-is vout - vzero, so the absolute level of vzero (vdd/4) drops out.
+by about 26 and averages it with the time constant tau of section 13,
+0.68 to 0.72 us at the three corners in the CI run of commit 67fa6c2 and
+longer with slow devices at 85 C. R2 C2 alone is 0.45 us, and the op-amp's
+loop gain near the averaging pole lengthens it. A binary-weighted current
+DAC nulls the offset, and a 4-bit rppd tap sets the gain. The reading is
+vout - vzero, so the absolute level of vzero (vdd/4) drops out.
 
 The tails are set for a fixed overdrive rather than a fixed current, because
 the squarer's gain K follows one over the pair's overdrive. An overdrive
@@ -509,27 +512,31 @@ model has no temperature or supply dependence of its own and does not model
 the wake from power-down.
 
 The parameters fitted at each corner in the CI run of commit 67fa6c2 are
-listed below. The slow corner is fitted at -40 C and fast at 85 C.
+listed below. The slow corner is fitted at -40 C and fast at 85 C. The
+model's k is K at the trimmed code, with gain_ref and offset_ref the trimmed
+codes. The 27 C trim's K at gain code 8 is the figure of the project row
+model_k.
 
-==============================  ========  ========  ========
-Parameter                       tt        slow      fast
-==============================  ========  ========  ========
-Trimmed codes, gain / offset    8 / 257   7 / 257   10 / 257
-k at gain code 8 (V/V^2)        19.76     20.60     18.95
-K at the trimmed code (V/V^2)   19.62     20.71     18.65
-gain_ratio                      1.0303    1.0302    1.0305
-zero (mV)                       +0.60     +1.18     -0.18
-offset_step (mV a code)         2.118     2.259     1.954
-compression (1/V^2)             0.71      1.14      0.33
-pair_offset (mV)                0.00      0.00      0.00
-tau (us)                        0.682     0.724     0.683
-tau2 (us)                       0.026     0.025     0.032
-vzero_ratio                     0.2489    0.2487    0.2491
-Model against transistors (dB)  +0.008    +0.007    +0.007
-==============================  ========  ========  ========
+====================================  ========  ========  ========
+Parameter                             tt        slow      fast
+====================================  ========  ========  ========
+Trimmed codes, gain / offset          8 / 257   7 / 257   10 / 257
+K at gain code 8, 27 C trim (V/V^2)   19.76     20.60     18.95
+K at the trimmed code (V/V^2)         19.62     20.71     18.65
+gain_ratio                            1.0303    1.0302    1.0305
+zero (mV)                             +0.60     +1.18     -0.18
+offset_step (mV a code)               2.118     2.259     1.954
+compression (1/V^2)                   0.71      1.14      0.33
+pair_offset (mV)                      0.00      0.00      0.00
+tau (us)                              0.682     0.724     0.683
+tau2 (us)                             0.026     0.025     0.032
+vzero_ratio                           0.2489    0.2487    0.2491
+Model against transistors (dB)        +0.008    +0.007    +0.007
+====================================  ========  ========  ========
 
-A planted circuit fault with both R2 resistors drawn twice as wide moves k
-outside 16 to 25 V/V^2, so the project row model_k catches it in CI.
+A planted circuit fault with both R2 resistors drawn twice as wide moves the
+27 C trim's K at gain code 8 outside 16 to 25 V/V^2, so the project row
+model_k catches it in CI.
 
 14 Crossings of the ranges
 ==========================

@@ -152,6 +152,13 @@ covers it.
        rms value (30 degrees for two equal tones), and every tone run is read
        from 4.2 us, seven of the slowest averaging time constants.
      - twotone and hf benches; start-phase tests in tests/test_tones.py.
+   * - DS1
+     - Datasheet section 1 gave R2 C2, 0.45 us, as the averaging time
+       constant, which the op-amp's loop gain lengthens, and section 13 did
+       not say its k row is the 27 C trim's.
+     - minor
+     - Corrected, with the README.
+     - none
 
 2 Review of the wake change
 ===========================

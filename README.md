@@ -42,7 +42,7 @@ every detector bench simulates their extraction.
 | rmsdet_core | signal and replica pairs (10u/2u), matched tails of 42 uA at tt, drain header switch; drawn common-centroid |
 | rmsdet_cmsense | 50 kOhm rppd from each input to the replica gates, six interleaved segments a side, cap_cmim to vss; drawn |
 | rmsdet_opamp | PMOS-input folded cascode into a PMOS common-source stage, Miller compensation, power-down, wake hold; drawn |
-| rmsdet_lpf | rppd ladders with 16 gain taps, 1.5 pF averaging capacitors (tau 0.45 us), ripple section, two vdd/4 dividers, op-amp input switches for the wake |
+| rmsdet_lpf | rppd ladders with 16 gain taps, 1.5 pF averaging capacitors (R2 C2 0.45 us), ripple section, two vdd/4 dividers, op-amp input switches for the wake |
 | rmsdet_dac | 9-bit binary-weighted PMOS DAC, 35 nA unit, bits 4 to 8 as common-centroid pieces of 16 units, bits 0 to 3 from a sub-DAC mirrored off two more pieces, \|2 ofs - 511\| units on, all into the leg of the code's sign; drawn |
 | rmsdet_ctrl | one-hot tap decoder, sign-magnitude DAC steering gates and enables, SystemVerilog synthesised to sg13g2 cells |
 
