@@ -16,12 +16,14 @@ source node (vs_sig). A replica pair on a matched tail, with its gates at the
 sensed input common mode, gives the same node at zero input (vs_rep), so
 common mode, tail current and threshold cancel between the two. A resistive
 difference amplifier on a two-stage Miller op-amp amplifies vs_sig - vs_rep
-by about 26 and averages it with the time constant tau of section 13,
-0.68 to 0.72 us at the three corners in the CI run of commit 67fa6c2 and
-longer with slow devices at 85 C. R2 C2 alone is 0.45 us, and the op-amp's
-loop gain near the averaging pole lengthens it. A binary-weighted current
-DAC nulls the offset, and a 4-bit rppd tap sets the gain. The reading is
-vout - vzero, so the absolute level of vzero (vdd/4) drops out.
+by about 26 and averages it with the time constant tau of section 13. The
+model fitted to the detector with its drawn blocks extracted gives 0.68 to
+0.72 us at the three corners in the CI run of commit 67fa6c2, and the time
+constant is longer with slow devices at 85 C. R2 C2 alone is 0.45 us, and
+the op-amp's loop gain near the averaging pole lengthens it. A
+binary-weighted current DAC nulls the offset, and a 4-bit rppd tap sets the
+gain. The reading is vout - vzero, so the absolute level of vzero (vdd/4)
+drops out.
 
 The tails are set for a fixed overdrive rather than a fixed current, because
 the squarer's gain K follows one over the pair's overdrive. An overdrive
@@ -514,8 +516,7 @@ the wake from power-down.
 The parameters fitted at each corner in the CI run of commit 67fa6c2 are
 listed below. The slow corner is fitted at -40 C and fast at 85 C. The
 model's k is K at the trimmed code, with gain_ref and offset_ref the trimmed
-codes. The 27 C trim's K at gain code 8 is the figure of the project row
-model_k.
+codes.
 
 ====================================  ========  ========  ========
 Parameter                             tt        slow      fast
